@@ -10,11 +10,11 @@ rtl: $(BUILD)/rtl/aegboost_ctrl.vvp
 
 $(BUILD)/rtl/aegboost_ctrl.vvp: rtl/aegboost_ctrl.sv
 	mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s aegboost_ctrl -o $@ $<
 
 # SIZING TABLES
 tables:
-	$(PYTHON) -m aegboost.tables --out $(BUILD)/tables
+	$(PYTHON) -m aegboost.tables --out $(BUILD)/tables --plot doc/gm_id_dtmos.png
 
 # TESTS AND SIGN-OFF
 test: rtl

@@ -1,0 +1,209 @@
+// Start-up calibration of the aegboost pump code, and the pump clock divider.
+
+`timescale 1ns / 1ps
+
+module aegboost_ctrl (
+    input  logic       clk_ref,
+    input  logic       rst_n,
+    input  logic       recal,
+    input  logic       manual,
+    input  logic [3:0] code_manual,
+    input  logic       cmp_out,
+    output logic       clk_pump,
+    output logic       clk_pump_n,
+    output logic       sense_en_n,
+    output logic       cmp_clk,
+    output logic [3:0] code,
+    output logic       cal_done,
+    output logic       no_pass
+);
+
+  // waits and window, in reference cycles
+  localparam int unsigned WAIT_LONG = 1500;
+  localparam int unsigned WAIT_SHORT = 256;
+  localparam int unsigned WINDOW = 32;
+  localparam int unsigned STROBE = 30;
+  localparam int unsigned SAMPLE = 31;
+
+  localparam logic [3:0] CODE_CHECK = 4'd14;
+  localparam logic [3:0] CODE_TOP = 4'd15;
+
+  typedef enum logic [2:0] {
+    CHECK,   // code 14, long wait
+    TOP,     // code 15, short wait
+    SEARCH,  // binary search over 0..14
+    DONE,
+    MANUAL
+  } state_t;
+
+  // RESET RELEASE
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk_ref or negedge rst_n)
+    if (!rst_n) reset_sync <= '0;
+    else reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // INPUT SYNCHRONIZERS
+  logic [1:0] recal_sync;
+  logic [1:0] manual_sync;
+  logic [3:0] code_manual_meta;
+  logic [3:0] code_manual_sync;
+  logic       recal_last;
+  logic       manual_last;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      recal_sync       <= '0;
+      manual_sync      <= '0;
+      code_manual_meta <= '0;
+      code_manual_sync <= '0;
+      recal_last       <= 1'b0;
+      manual_last      <= 1'b0;
+    end else begin
+      recal_sync       <= {recal_sync[0], recal};
+      manual_sync      <= {manual_sync[0], manual};
+      code_manual_meta <= code_manual;
+      code_manual_sync <= code_manual_meta;
+      recal_last       <= recal_sync[1];
+      manual_last      <= manual_sync[1];
+    end
+
+  logic manual_mode;
+  logic restart;
+
+  assign manual_mode = manual_sync[1];
+  assign restart = (recal_sync[1] & ~recal_last) | (manual_last & ~manual_sync[1]);
+
+  // CALIBRATION
+  state_t      state;
+  logic [10:0] tick;          // cycles since the trial code was set
+  logic [10:0] wait_cycles;
+  logic [3:0]  low;
+  logic [3:0]  high;
+  logic        verdict;
+  logic        top_passed;    // code 15 passed once since the last code 14 pass
+
+  logic [3:0] next_low;
+  logic [3:0] next_high;
+
+  assign wait_cycles = (state == TOP) ? 11'(WAIT_SHORT) : 11'(WAIT_LONG);
+  assign next_low = verdict ? low : code + 4'd1;
+  assign next_high = verdict ? code : high;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      state      <= CHECK;
+      tick       <= '0;
+      code       <= CODE_CHECK;
+      low        <= '0;
+      high       <= CODE_CHECK;
+      verdict    <= 1'b0;
+      top_passed <= 1'b0;
+      sense_en_n <= 1'b1;
+      cmp_clk    <= 1'b0;
+      cal_done   <= 1'b0;
+      no_pass    <= 1'b0;
+    end else if (manual_mode) begin
+      state      <= MANUAL;
+      tick       <= '0;
+      code       <= code_manual_sync;
+      top_passed <= 1'b0;
+      sense_en_n <= 1'b1;
+      cmp_clk    <= 1'b0;
+      cal_done   <= 1'b0;
+      no_pass    <= 1'b0;
+    end else if (restart) begin
+      state      <= CHECK;
+      tick       <= '0;
+      code       <= CODE_CHECK;
+      top_passed <= 1'b0;
+      sense_en_n <= 1'b1;
+      cmp_clk    <= 1'b0;
+      cal_done   <= 1'b0;
+      no_pass    <= 1'b0;
+    end else if (state != DONE && state != MANUAL) begin
+      tick <= tick + 11'd1;
+
+      // sense window
+      if (tick == wait_cycles - 11'd1) sense_en_n <= 1'b0;
+      if (tick == wait_cycles + 11'(STROBE) - 11'd1) cmp_clk <= 1'b1;
+
+      // The latch has had a whole cycle to settle since the strobe, so cmp_out
+      // is sampled here without a synchronizer.
+      if (tick == wait_cycles + 11'(SAMPLE) - 11'd1) verdict <= cmp_out;
+
+      // decision
+      if (tick == wait_cycles + 11'(WINDOW) - 11'd1) begin
+        tick       <= '0;
+        sense_en_n <= 1'b1;
+        cmp_clk    <= 1'b0;
+
+        case (state)
+          CHECK:
+            if (verdict) begin
+              state      <= SEARCH;
+              low        <= '0;
+              high       <= CODE_CHECK;
+              code       <= CODE_CHECK >> 1;
+              top_passed <= 1'b0;
+            end else begin
+              state <= TOP;
+              code  <= CODE_TOP;
+            end
+
+          // A first pass at code 15 can mean the input arrived during the code 14
+          // wait, so code 14 is tried again and code 15 is kept only on a second pass.
+          TOP:
+            if (verdict && top_passed) begin
+              state    <= DONE;
+              cal_done <= 1'b1;
+              no_pass  <= 1'b0;
+            end else begin
+              state      <= CHECK;
+              code       <= CODE_CHECK;
+              top_passed <= verdict;
+              if (!verdict) no_pass <= 1'b1;
+            end
+
+          SEARCH: begin
+            low  <= next_low;
+            high <= next_high;
+            if (next_low == next_high) begin
+              state    <= DONE;
+              code     <= next_low;
+              cal_done <= 1'b1;
+              no_pass  <= 1'b0;
+            end else begin
+              code <= 4'((5'(next_low) + 5'(next_high)) >> 1);
+            end
+          end
+
+          default: ;
+        endcase
+      end
+    end
+
+  // PUMP CLOCK
+  // Each half period is loaded from the code when it starts, so a code change
+  // waits for the next half-period boundary and never cuts a pulse short.
+  // The driver's two phase chains each take one of a registered complementary
+  // pair, so both phases switch on the same reference edge.
+  logic [3:0] half_count;
+
+  always_ff @(posedge clk_ref or negedge reset_n)
+    if (!reset_n) begin
+      clk_pump   <= 1'b0;
+      clk_pump_n <= 1'b1;
+      half_count <= '0;
+    end else if (half_count == '0) begin
+      clk_pump   <= ~clk_pump;
+      clk_pump_n <= clk_pump;
+      half_count <= 4'd15 - code;
+    end else begin
+      half_count <= half_count - 4'd1;
+    end
+
+endmodule

@@ -1,0 +1,423 @@
+// Directed cases for the start-up calibration logic, one result line each.
+
+`timescale 1ns / 1ps
+
+module ctrl_cases_tb;
+
+  localparam realtime PERIOD = 312.5;           // 3.2 MHz reference
+  localparam realtime SETTLE = 150_000.0;       // input present before any pass
+  localparam realtime LIMIT = 3_000_000.0;      // input applied to calibration done
+  localparam longint LIMIT_CYCLES = 9600;       // 3 ms of reference cycles
+
+  // DUT
+  logic       clk_ref = 1'b0;
+  logic       rst_n = 1'b1;
+  logic       recal = 1'b0;
+  logic       manual = 1'b0;
+  logic [3:0] code_manual = 4'd0;
+  logic       cmp_out = 1'b0;
+  wire        clk_pump;
+  wire        clk_pump_n;
+  wire        sense_en_n;
+  wire        cmp_clk;
+  wire  [3:0] code;
+  wire        cal_done;
+  wire        no_pass;
+
+  aegboost_ctrl dut (.*);
+
+  always #(PERIOD / 2) clk_ref = ~clk_ref;
+
+  longint cycle = 0;
+  always @(posedge clk_ref) cycle <= cycle + 1;
+
+  // COMPARATOR
+  int      lowest;          // lowest passing code, 16 when none passes
+  realtime arrival;         // input applied
+  bit      window_probe;    // cmp_out high across cycle 31 of a window only
+
+  function automatic bit passes(input logic [3:0] trial);
+    return ($realtime - arrival >= SETTLE) && (int'(trial) >= lowest);
+  endfunction
+
+  always @(posedge cmp_clk)
+    if (!window_probe) cmp_out <= #5 passes(code);
+
+  // RECORDS
+  // Everything is observed on the falling reference edge, so an output that
+  // changed on rising edge N is recorded at cycle N.
+  longint  release_cycle;
+  realtime release_time;
+  realtime done_time;
+  longint  window_open[$];
+  longint  window_close[$];
+  longint  strobe_rise[$];
+  longint  strobe_fall[$];
+  int      window_code[$];
+  longint  code_change[$];
+  int      code_seen[$];
+  int      pump_half[$];
+  int      pump_run;
+  bit      unknown;
+  bit      pair_broken;     // clk_pump_n not the complement of clk_pump
+  bit      watch_unknown = 1'b0;
+  bit      no_pass_seen;
+  bit      no_pass_fell;
+  bit      done_seen;
+  bit      strobe_seen;
+
+  logic       last_sense;
+  logic       last_strobe;
+  logic       last_pump;
+  logic       last_no_pass;
+  logic       last_done;
+  logic [3:0] last_code;
+
+  task automatic clear_records();
+    done_time = -1.0;
+    window_open.delete();
+    window_close.delete();
+    strobe_rise.delete();
+    strobe_fall.delete();
+    window_code.delete();
+    code_change.delete();
+    code_seen.delete();
+    pump_half.delete();
+    pump_run = 0;
+    unknown = 1'b0;
+    pair_broken = 1'b0;
+    no_pass_seen = 1'b0;
+    no_pass_fell = 1'b0;
+    done_seen = 1'b0;
+    strobe_seen = 1'b0;
+  endtask
+
+  // Icarus misreads $isunknown on a concatenation, so the reduction is used.
+  function automatic bit outputs_unknown();
+    return (^{clk_pump, clk_pump_n, sense_en_n, cmp_clk, code, cal_done, no_pass}) === 1'bx;
+  endfunction
+
+  always @(negedge clk_ref) begin
+    if (watch_unknown && outputs_unknown())
+      unknown = 1'b1;
+    if (clk_pump_n !== ~clk_pump)
+      pair_broken = 1'b1;
+
+    if (last_sense && !sense_en_n) begin
+      window_open.push_back(cycle);
+      window_code.push_back(int'(code));
+    end
+    if (!last_sense && sense_en_n) window_close.push_back(cycle);
+    if (!last_strobe && cmp_clk) strobe_rise.push_back(cycle);
+    if (last_strobe && !cmp_clk) strobe_fall.push_back(cycle);
+    if (cmp_clk) strobe_seen = 1'b1;
+
+    if (code !== last_code) begin
+      code_change.push_back(cycle);
+      code_seen.push_back(int'(code));
+    end
+
+    if (no_pass) no_pass_seen = 1'b1;
+    if (last_no_pass && !no_pass) no_pass_fell = 1'b1;
+    if (cal_done && !last_done && !done_seen) begin
+      done_seen = 1'b1;
+      done_time = $realtime;
+    end
+
+    if (clk_pump !== last_pump) begin
+      pump_half.push_back(pump_run);
+      pump_run = 1;
+    end else begin
+      pump_run++;
+    end
+
+    // cycle 31 of the latest window, for the sample-point probe
+    if (window_probe && window_open.size() > 0)
+      cmp_out = (cycle == window_open[$] + 30);
+
+    last_sense   = sense_en_n;
+    last_strobe  = cmp_clk;
+    last_pump    = clk_pump;
+    last_no_pass = no_pass;
+    last_done    = cal_done;
+    last_code    = code;
+  end
+
+  // STEPS
+  task automatic begin_case(input int lowest_code, input realtime input_delay,
+                            input bit manual_level, input logic [3:0] manual_code);
+    rst_n = 1'b0;
+    recal = 1'b0;
+    manual = manual_level;
+    code_manual = manual_code;
+    window_probe = 1'b0;
+    cmp_out = 1'b0;
+    lowest = lowest_code;
+    repeat (4) @(negedge clk_ref);
+    clear_records();
+    rst_n = 1'b1;
+    release_cycle = cycle;
+    release_time = $realtime;
+    arrival = release_time + input_delay;
+  endtask
+
+  task automatic run_cycles(input longint count);
+    repeat (count) @(negedge clk_ref);
+  endtask
+
+  task automatic wait_done(input longint count);
+    for (longint i = 0; i < count && !cal_done; i++) @(negedge clk_ref);
+  endtask
+
+  task automatic report(input string name, input string why);
+    if (unknown) why = {why, " x/z on an output after reset;"};
+    if (why == "") $display("case %s: pass", name);
+    else $display("case %s: FAIL%s", name, why);
+  endtask
+
+  function automatic string trial_text();
+    string text = "";
+    foreach (window_code[i]) text = {text, $sformatf(" %0d", window_code[i])};
+    return text;
+  endfunction
+
+  function automatic string code_text();
+    string text = "";
+    foreach (code_seen[i]) text = {text, $sformatf(" %0d", code_seen[i])};
+    return text;
+  endfunction
+
+  // Checks a finished calibration against the chosen code and the trial sequence.
+  function automatic string check_finish(input int expected_code, input string trials);
+    string why = "";
+    if (!done_seen) return " cal_done never rose;";
+    if (done_time - release_time > LIMIT)
+      why = {why, $sformatf(" cal_done %.0f us after reset;", (done_time - release_time) / 1000.0)};
+    if (int'(code) != expected_code) why = {why, $sformatf(" code %0d, expected %0d;", code, expected_code)};
+    if (no_pass) why = {why, " no_pass high;"};
+    if (trial_text() != trials) why = {why, " trial codes", trial_text(), ", expected", trials, ";"};
+    return why;
+  endfunction
+
+  // Checks the idle state after cal_done for a while.
+  function automatic string check_idle(input int windows_at_done);
+    string why = "";
+    if (window_open.size() != windows_at_done) why = {why, " window opened after cal_done;"};
+    if (!sense_en_n || cmp_clk) why = {why, " divider or comparator left active;"};
+    if (!cal_done) why = {why, " cal_done fell;"};
+    return why;
+  endfunction
+
+  function automatic string check_pump(input int half);
+    string why = "";
+    if (pump_half.size() < 4) return $sformatf(" only %0d pump half periods;", pump_half.size());
+    for (int i = 1; i < pump_half.size(); i++)
+      if (pump_half[i] != half) begin
+        why = $sformatf(" half period %0d cycles, expected %0d;", pump_half[i], half);
+        break;
+      end
+    return why;
+  endfunction
+
+  // CASES
+  initial begin
+    string why;
+    int    windows;
+    int    chosen;
+    bit    outside;
+    longint wait_length;
+    int    pump_codes[$];
+
+    // reset_defined: outputs known as soon as rst_n falls, before any clock edge
+    clear_records();
+    #10 rst_n = 1'b0;
+    #10 why = "";
+    if (outputs_unknown())
+      why = " x/z on an output in reset before the first clock edge;";
+    else if (clk_pump || !sense_en_n || cmp_clk || cal_done || no_pass || code != 4'd14)
+      why = $sformatf(" reset values pump %b sense_n %b strobe %b code %0d done %b no_pass %b;",
+                      clk_pump, sense_en_n, cmp_clk, code, cal_done, no_pass);
+    watch_unknown = 1'b1;
+    run_cycles(20);
+    if (clk_pump) why = {why, " clk_pump toggles in reset;"};
+    if (pair_broken) why = {why, " clk_pump_n is not the complement of clk_pump;"};
+    report("reset_defined", why);
+
+    // typical: lowest passing code 4
+    begin_case(4, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(4, " 14 7 3 5 4");
+    windows = window_open.size();
+    run_cycles(2000);
+    why = {why, check_idle(windows)};
+    report("typical", why);
+
+    // every code passes
+    begin_case(0, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(0, " 14 7 3 1 0");
+    report("all_pass", why);
+
+    // lowest passing code 14
+    begin_case(14, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(14, " 14 7 11 13");
+    report("lowest_14", why);
+
+    // no code passes: retries at code 14 with no_pass high
+    begin_case(16, 0.0, 1'b0, 4'd0);
+    run_cycles(32_000);
+    why = "";
+    if (!no_pass) why = {why, " no_pass low at 10 ms;"};
+    if (done_seen) why = {why, " cal_done rose;"};
+    if (no_pass_fell) why = {why, " no_pass fell while retrying;"};
+    windows = window_open.size();
+    run_cycles(4800);
+    if (window_open.size() < windows + 2) why = {why, " no retry after 10 ms;"};
+    outside = 1'b0;
+    foreach (code_seen[i]) if (code_seen[i] != 14 && code_seen[i] != 15) outside = 1'b1;
+    if (outside) why = {why, " codes", code_text(), ";"};
+    for (int i = 1; i < window_open.size() && i <= window_close.size(); i++) begin
+      wait_length = window_open[i] - window_close[i - 1];
+      if (wait_length != ((window_code[i] == 15) ? 256 : 1500)) begin
+        why = {why, $sformatf(" code %0d wait %0d cycles;", window_code[i], wait_length)};
+        break;
+      end
+    end
+    // back at code 14 once the next code 15 decision ends
+    for (int i = 0; i < 2000 && !(code == 4'd15 && !sense_en_n); i++) @(negedge clk_ref);
+    for (int i = 0; i < 100 && !sense_en_n; i++) @(negedge clk_ref);
+    run_cycles(1);
+    if (code != 4'd14) why = {why, $sformatf(" code %0d after a failed code 15 decision;", code)};
+    if (!no_pass || cal_done) why = {why, " no_pass or cal_done wrong at the end;"};
+    report("none_pass", why);
+
+    // only code 15 passes
+    begin_case(15, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(15, " 14 15 14 15");
+    report("only_15", why);
+
+    // input 400 us after reset, lowest 4
+    begin_case(4, 400_000.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 1380);
+    why = "";
+    chosen = int'(code);
+    if (!done_seen) why = " cal_done never rose;";
+    else begin
+      if (done_time - arrival > LIMIT)
+        why = {why, $sformatf(" cal_done %.0f us after the input;", (done_time - arrival) / 1000.0)};
+      if (chosen < 3 || chosen > 5) why = {why, $sformatf(" code %0d;", chosen)};
+      if (no_pass) why = {why, " no_pass high;"};
+    end
+    report("late_400us", why);
+
+    // input 2.5 ms after reset, lowest 4
+    begin_case(4, 2_500_000.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 8100);
+    why = "";
+    chosen = int'(code);
+    if (!done_seen) why = " cal_done never rose;";
+    else begin
+      if (done_time - arrival > LIMIT)
+        why = {why, $sformatf(" cal_done %.0f us after the input;", (done_time - arrival) / 1000.0)};
+      if (chosen < 3 || chosen > 5) why = {why, $sformatf(" code %0d;", chosen)};
+      if (no_pass) why = {why, " no_pass high;"};
+    end
+    report("late_2500us", why);
+
+    // manual mode holds code_manual and never senses
+    begin_case(4, 0.0, 1'b1, 4'd9);
+    run_cycles(100);
+    why = "";
+    if (code != 4'd9) why = {why, $sformatf(" code %0d, expected 9;", code)};
+    code_manual = 4'd3;
+    run_cycles(4);
+    if (code != 4'd3) why = {why, $sformatf(" code %0d after code_manual 3;", code)};
+    run_cycles(16_000);
+    if (code != 4'd3) why = {why, $sformatf(" code %0d at 5 ms;", code)};
+    if (window_open.size() != 0 || strobe_seen) why = {why, " a window opened;"};
+    if (done_seen || no_pass_seen) why = {why, " cal_done or no_pass rose;"};
+    // leaving manual mode calibrates
+    manual = 1'b0;
+    wait_done(LIMIT_CYCLES + 100);
+    if (!cal_done || code != 4'd4) why = {why, $sformatf(" after manual: done %b code %0d;", cal_done, code)};
+    report("manual", why);
+
+    // recal restarts a calibration
+    begin_case(4, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(4, " 14 7 3 5 4");
+    run_cycles(500);
+    lowest = 9;
+    windows = window_open.size();
+    recal = 1'b1;
+    run_cycles(4);
+    recal = 1'b0;
+    if (cal_done) why = {why, " cal_done still high after recal;"};
+    release_time = $realtime;
+    done_seen = 1'b0;
+    wait_done(LIMIT_CYCLES + 100);
+    if (!done_seen) why = {why, " no second calibration;"};
+    else begin
+      if (done_time - release_time > LIMIT) why = {why, " second calibration too slow;"};
+      if (code != 4'd9) why = {why, $sformatf(" code %0d after recal, expected 9;", code)};
+      if (window_code.size() <= windows || window_code[windows] != 14)
+        why = {why, " recal did not restart at code 14;"};
+    end
+    report("recal", why);
+
+    // window edges, with cmp_out high only across the cycle 31 sample
+    begin_case(4, 0.0, 1'b0, 4'd0);
+    window_probe = 1'b1;
+    for (int i = 0; i < 3400 && window_close.size() < 2; i++) @(negedge clk_ref);
+    why = "";
+    if (window_close.size() < 2 || strobe_fall.size() < 2) why = " fewer than two windows;";
+    else begin
+      for (int i = 0; i < 2; i++) begin
+        if (strobe_rise[i] - window_open[i] != 30)
+          why = {why, $sformatf(" strobe at cycle %0d;", strobe_rise[i] - window_open[i])};
+        if (strobe_fall[i] - window_open[i] != 32)
+          why = {why, $sformatf(" strobe ends at cycle %0d;", strobe_fall[i] - window_open[i])};
+        if (window_close[i] - window_open[i] != 32)
+          why = {why, $sformatf(" window closes at cycle %0d;", window_close[i] - window_open[i])};
+      end
+      if (window_code[1] != 7) why = {why, " cycle 31 sample not taken as a pass;"};
+      if (window_open[1] - window_close[0] != 1500)
+        why = {why, $sformatf(" wait %0d cycles;", window_open[1] - window_close[0])};
+    end
+    report("window", why);
+
+    // pump clock period at codes 0, 7 and 15, and no runt on a code change
+    why = "";
+    pump_codes = '{0, 7, 15};
+    foreach (pump_codes[k]) begin
+      begin_case(4, 0.0, 1'b1, 4'(pump_codes[k]));
+      run_cycles(60);
+      pump_half.delete();
+      run_cycles(200);
+      why = {why, check_pump(16 - pump_codes[k])};
+    end
+    begin_case(4, 0.0, 1'b1, 4'd0);
+    run_cycles(60);
+    pump_half.delete();
+    run_cycles(37);
+    code_manual = 4'd15;
+    run_cycles(60);
+    code_manual = 4'd7;
+    run_cycles(5);
+    code_manual = 4'd12;
+    run_cycles(100);
+    for (int i = 1; i < pump_half.size(); i++)
+      if (pump_half[i] != 16 && pump_half[i] != 1 && pump_half[i] != 9 && pump_half[i] != 4) begin
+        why = {why, $sformatf(" runt of %0d cycles;", pump_half[i])};
+        break;
+      end
+    if (pair_broken) why = {why, " clk_pump_n is not the complement of clk_pump;"};
+    report("pump_period", why);
+
+    $display("cases finished");
+    $finish;
+  end
+
+endmodule
