@@ -1,0 +1,168 @@
+"""Whole circuit with the start-up logic searching: calibrate, settle and measure at the chosen code.
+
+Run by signoff as the command bench `top`, once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
+SIGNOFF_DIR set. It prints its figures as `name = value` and exits non-zero when ngspice fails or
+writes nothing usable.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from aegboost import body_bias, measure
+
+ROOT = Path(__file__).resolve().parent.parent
+STAGES = 4
+LOAD = 1e-6
+C_OUT = 200e-12
+REFERENCE_HZ = 3.2e6
+STOP = 3.3e-3                 # calibration (2.4 ms on the normal path), settling and measurement
+MEASURE_SECONDS = 150e-6      # whole pump periods within the last 150 us
+VECTORS = ["i(vharvester)", "i(v.xdut.vdriver_meter)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+           "v(cal_done)", "v(no_pass)"] + body_bias.vectors()
+
+
+def metered_top():
+    """The top subcircuit with a 0 V meter in the clock driver's supply, for the input-current breakdown."""
+    text = (ROOT / "circuits/aegboost.sp").read_text()
+    line = next((line for line in text.splitlines() if line.lower().startswith("xdrv ")), None)
+    words = line.split() if line else []
+    if len(words) != 8 or words[5] != "vin":
+        raise SystemExit("top: circuits/aegboost.sp has no driver instance 'xdrv clk clk_n phi1 phi2 vin vss clock_driver'")
+    words[5] = "vin_driver"
+    metered = " ".join(words) + "\nvdriver_meter vin vin_driver 0"
+    return text.replace(line, metered)
+
+
+def kit_cells(names):
+    """The transistor netlists of the kit's standard cells that the harness instantiates."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    text = library.read_text()
+    found = []
+    for name in names:
+        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends\b", text)
+        if not match:
+            raise SystemExit(f"top: {library} has no {name}")
+        found.append(match[0])
+    return "\n".join(found) + "\n"
+
+
+def deck(folder, corner):
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+
+    # ngspice lowers the case of a d_cosim path, so the compiled logic is linked here under a plain name
+    logic = ROOT / "build/rtl/aegboost_ctrl.vvp"
+    if not logic.exists():
+        raise SystemExit(f"top: {logic} is missing; run make rtl")
+    link = folder / "control.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(logic)
+    harness = (ROOT / "benches/control_logic.sp").read_text().replace('"$ROOT/build/rtl/aegboost_ctrl.vvp"', '"./control.vvp"')
+    if '"./control.vvp"' not in harness:
+        raise SystemExit("top: benches/control_logic.sp no longer names $ROOT/build/rtl/aegboost_ctrl.vvp")
+    (folder / "control_logic.sp").write_text(harness)
+    (folder / "aegboost_metered.sp").write_text(metered_top())
+    (folder / "standard_cells.sp").write_text(kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", harness)))))
+
+    return f"""whole circuit, logic searching from 1.30 V at corner {corner}
+.include {header}
+.include {netlist}
+.include aegboost_metered.sp
+.include standard_cells.sp
+.include control_logic.sp
+.param manual_level=0 code_manual_value=0 input_at_zero=1 input_delay=0 input_rise=1u
+.include {ROOT / 'benches/harness.inc'}
+xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+
+* The output starts at the trip level with the stage nodes spread evenly below it.
+.ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
+.tran 50n {STOP}
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save {' '.join(VECTORS)}
+run
+wrdata top.txt {' '.join(VECTORS)}
+.endc
+.end
+"""
+
+
+def level(values, supply):
+    return values > supply / 2
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    supply = float(os.environ["SIGNOFF_VDD"])
+    (folder / "top.sp").write_text(deck(folder, corner))
+    with open(folder / "ngspice.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    text = (folder / "ngspice.log").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^Error", text):
+        print(text[-3000:], file=sys.stderr)
+        raise SystemExit(f"top: ngspice failed (exit {done.returncode}); see {folder / 'ngspice.log'}")
+
+    data = measure.read_columns(folder / "top.txt", VECTORS)
+    time = data["time"]
+
+    # CALIBRATION
+    done_at = level(data["v(cal_done)"], supply)
+    bits = [level(data[f"v(code{bit})"], supply) for bit in range(4)]
+    code_trace = sum(bits[bit].astype(int) << bit for bit in range(4))
+    code = int(code_trace[-1])
+    finished = bool(done_at[-1])
+    t_done = float(time[done_at.argmax()]) if done_at.any() else float("nan")
+
+    # MEASUREMENT
+    period = 2 * (16 - code) / REFERENCE_HZ
+    count = max(1, int(MEASURE_SECONDS / period))
+    start, stop = measure.whole_periods(time, period, count)
+    if finished and start < t_done:
+        raise SystemExit(f"top: the measurement window starts at {start * 1e3:.3f} ms, before calibration ended at {t_done * 1e3:.3f} ms")
+    i_in = -data["i(vharvester)"]
+    i_driver = data["i(v.xdut.vdriver_meter)"]
+    load = LOAD + 0 * time
+    vout_mean = measure.mean(time, data["v(vout)"], start, stop)
+    efficiency = measure.efficiency(time, data["v(vout)"], load, data["v(vin)"], i_in, C_OUT, start, stop)
+    ripple = measure.ripple_pp(time, data["v(vout)"], start, stop)
+    input_total = measure.mean(time, i_in, start, stop)
+    input_driver = measure.mean(time, i_driver, start, stop)
+
+    # The first microsecond is left out: the operating point has both phases high until the logic's
+    # reset reaches the driver.
+    body_peak, well_peak = body_bias.peaks(data, start=1e-6)
+
+    figures = {
+        "vout_mean": vout_mean,
+        "efficiency": efficiency,
+        "ripple_pp": ripple * 1e3,
+        "chosen_code": code,
+        "cal_done": int(finished),
+        "no_pass": int(level(data["v(no_pass)"], supply)[-1]),
+        "input_current_ua": input_total * 1e6,
+        "input_pump_ua": (input_total - input_driver) * 1e6,
+        "input_driver_ua": input_driver * 1e6,
+        "input_ideal_ua": (STAGES + 1) * LOAD * 1e6,
+        "input_excess_ua": (input_total - (STAGES + 1) * LOAD) * 1e6,
+        "body_bias_peak": body_peak,
+        "pwell_above_vout": well_peak,
+        "window_start_ms": start * 1e3,
+        "window_periods": count,
+    }
+    if finished:
+        figures["t_cal_done_ms"] = t_done * 1e3
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        raise SystemExit(f"top: {error}")

@@ -1,0 +1,41 @@
+* BENCH SUPPLIES AND SOURCES
+* Shared by the whole-circuit benches. The deck sets manual and code_manual by the
+* parameters manual_level, code_manual_value, input_at_zero, input_delay and input_rise
+* before including this file.
+
+* 1.8 V rail and the 0.6 V reference behind its own impedance
+vrail vdd 0 {vdd}
+vreference reference_source 0 0.6
+rreference reference_source vref 10k
+
+* harvester behind its 2 kOhm source: present from the start when input_at_zero is 1, else
+* ramped up after input_delay over input_rise
+vharvester harvester 0 pwl(0 {input_at_zero*vin} {input_delay+1n} {input_at_zero*vin} {input_delay+1n+input_rise} {vin})
+rharvester harvester vin 2k
+
+* 3.2 MHz reference from time zero, since the co-simulated logic only advances on its edges
+vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {156.25n-1n} 312.5n)
+rclock clock_source clk_ref 100
+vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})
+rreset reset_source rst_n 1k
+vrecal recal_source 0 0
+rrecal recal_source recal 1k
+vmanual manual_source 0 {manual_level*vdd}
+rmanual manual_source manual 1k
+vcode3 code3_source 0 {floor(code_manual_value/8)*vdd}
+vcode2 code2_source 0 {(floor(code_manual_value/4)-2*floor(code_manual_value/8))*vdd}
+vcode1 code1_source 0 {(floor(code_manual_value/2)-2*floor(code_manual_value/4))*vdd}
+vcode0 code0_source 0 {(code_manual_value-2*floor(code_manual_value/2))*vdd}
+rcode3 code3_source code_manual3 1k
+rcode2 code2_source code_manual2 1k
+rcode1 code1_source code_manual1 1k
+rcode0 code0_source code_manual0 1k
+
+* LOGIC
+xlogic clk_ref rst_n recal manual code_manual3 code_manual2 code_manual1 code_manual0
++ cmp_out clk_pump clk_pump_n sense_en_n cmp_clk code3 code2 code1 code0 cal_done no_pass vdd 0 control_logic
+
+* LOAD
+* 1 uA drawn by the microcontroller once its rail is up; below about 0.2 V the draw fades to zero
+* as a real load's does, instead of pulling the output below ground during start-up.
+bload vout 0 i=1u*tanh(max(v(vout), 0)/0.1)

@@ -1,0 +1,46 @@
+whole circuit at a fixed code: logic in manual mode at code 8
+
+.include ../circuits/aegboost.sp
+.include control_logic.sp
+.param manual_level=1 code_manual_value=8 input_at_zero=1 input_delay=0 input_rise=1u
+.include harness.inc
+
+xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+
+* START
+* The output starts at the trip level with the stage nodes spread evenly below it.
+.ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
+
+
+* INPUT PROBES
+* Behavioural probes of the harvester's current and power into the IP; they drive nothing.
+binput_current probe_current 0 v=-i(vharvester)
+binput_power probe_power 0 v=v(vin)*v(probe_current)
+
+* MEASUREMENTS
+* 200 kHz at code 8, so 400 to 500 us holds 20 whole pump periods.
+.meas tran vout_mean avg v(vout) from=400u to=500u
+.meas tran ripple_volts pp v(vout) from=400u to=500u
+.meas tran ripple_pp param='ripple_volts*1000'
+.meas tran vout_start find v(vout) at=400u
+.meas tran vout_stop find v(vout) at=500u
+.meas tran input_power avg v(probe_power) from=400u to=500u
+.meas tran input_current avg v(probe_current) from=400u to=500u
+.meas tran efficiency param='100*(vout_mean*1u + 0.5*200p*(vout_stop*vout_stop-vout_start*vout_start)/100u)/input_power'
+* RECORD
+* The pump and driver nodes go to body.txt, where the bench's post script finds the peak
+* forward body bias of every DTMOS device.
+.save v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.n1) v(xdut.xdrv.n2)
++ v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a)
++ v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
+.save v(probe_current) v(probe_power)
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+tran 50n 500u
+wrdata body.txt v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.n1) v(xdut.xdrv.n2) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a) v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
+* ngspice in batch mode would run the analysis again after the block
+quit
+.endc
+.end
