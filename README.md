@@ -1,0 +1,89 @@
+# aegboost
+
+aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or thermoelectric input, behind a 2 kOhm source, to at least 1.2 V at 1 uA for an energy-harvesting microcontroller. A four-stage bulk-driven cross-coupled charge pump of dynamic-threshold (DTMOS) switches does the lifting. Its non-overlapping clock driver runs from the input itself. Start-up logic on the 1.8 V rail searches a 4-bit divide code and keeps the lowest pump frequency whose output still exceeds a 1.30 V trip, sensed by a switched res_xhigh_po divider and a StrongARM comparator.
+
+```
+ source 0.35 V --2k--+-- vin -----------------------+
+                     |                              |
+ clk_pump,      +----+-------+  phi1, phi2   +------+--------+  vout
+ clk_pump_n --->| clock      |-------------->| pump          |-----+----> 1 uA load
+ (1.8 V)        | driver     |               | 4 DTMOS stages|     |
+                +------------+               | MIM caps      |  +--+------+
+                                             +---------------+  | divider |<-- sense_en_n
+ clk_ref 3.2 MHz -->+----------+                                +--+---+--+
+                    | control  |<------- cmp_out --+--------+      |   | vtap, vref_r
+                    | logic    |-------- cmp_clk ->| Strong |<-----+   |
+                    | 1.8 V    |                   | ARM    |<---------+<-- vref 0.6 V
+                    +----------+                   +--------+
+```
+
+## Results
+
+All figures come from the transistor-level schematic (no block is drawn yet), with the logic co-simulated in ngspice through d_cosim and Icarus. Each names the run that made it. Rows not met, and parts not built, are listed in `signoff/pending`.
+
+| figure | value | corner | specification | run |
+|---|---|---|---|---|
+| output at code 8, manual mode | 1.447 V | tt | at least 1.20 V | `signoff sim signoff/aegboost.toml top_fixed --corner tt` |
+| efficiency at code 8 | 60.9 % | tt | | same run |
+| code chosen by the search, output started at 1.30 V | 3 | tt | | `signoff sim signoff/aegboost.toml top --corner tt` |
+| output at the chosen code | 1.331 V | tt | at least 1.20 V | same run |
+| efficiency at the chosen code | 64.0 % | tt | at least 30 %, stretch 45 % | same run |
+| ripple at the chosen code | 10.7 mV | tt | at most 80 mV | same run |
+| reset to cal_done | 2.40 ms | tt | | same run |
+| input current: pump, driver | 1.00 uA, 5.33 uA | tt | | same run |
+| peak forward body bias, whole search | 0.388 V | tt | under 0.6 V | same run |
+| trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | tt | within 45 mV | `signoff sim signoff/aegboost.toml trip --corner tt --samples 30` |
+| sense-path current over a calibration | 0.58 nA | tt | at most 0.2 uA | `signoff sim signoff/aegboost.toml sense_current --corner tt` |
+| start-up from zero at code 15 | does not reach 1.20 V | tt | at most 0.5 ms | `signoff sim signoff/aegboost.toml startup --corner tt` |
+
+The pump does not yet start from all nodes at zero with the 1 uA load, and the corners ss_cold and ff_hot miss rows. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
+
+## Using it
+
+On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
+
+- `make top` runs the main job: the whole circuit at typical, with the logic searching for the code, and prints its results.
+- `make check` passes the tests: it builds the logic and the sizing tables, runs pytest, runs `signoff run` on `signoff/aegboost.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+
+The project needs the `signoff` command, which judges every row of the specification from the project's benches. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
+
+## Blocks
+
+| block | file | ports | supply |
+|---|---|---|---|
+| pump | circuits/pump.sp | vin vout phi1 phi2 vss | input |
+| clock driver | circuits/clock_driver.sp | clk clk_n phi1 phi2 vin vss | input |
+| divider | circuits/divider.sp | vout vtap vref vref_r sense_en_n vss | none |
+| comparator | circuits/comparator.sp | inp inn clk out vdd vss | 1.8 V |
+| top | circuits/aegboost.sp | vin vout vref vdd vss clk_pump clk_pump_n sense_en_n cmp_clk cmp_out | |
+| logic | rtl/aegboost_ctrl.sv | clk_ref rst_n recal manual code_manual[3:0] cmp_out, clk_pump clk_pump_n sense_en_n cmp_clk code[3:0] cal_done no_pass | 1.8 V |
+
+The driver takes a complementary pair of 1.8 V pump clocks, one for each phase chain, so that the two chains match (see `doc/notes/driver-phase-overlap.md`).
+
+## Logic
+
+The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 14 (1500-cycle wait, then a 32-cycle sense window). When it passes, a binary search over codes 0 to 14 follows, starting at code 7, with four decisions at most. When code 14 fails, a short decision at code 15 runs; code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to code 14, which is checked again until it passes. A late harvester input is found this way. In the sense window sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. A manual mode holds code_manual and opens no window.
+
+## Benches
+
+| bench | kind | what it runs | CPU time, one corner |
+|---|---|---|---|
+| top_fixed | deck | whole circuit, manual code 8, 500 us | about 2 min |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms | about 13 min |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 5 min |
+| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
+| sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
+
+These are CPU times of single runs on this machine, recorded as a benchmark, not tested. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+
+## Layout of the repository
+
+| folder | contents |
+|---|---|
+| circuits/ | one hand-written SPICE subcircuit a block, and the top |
+| benches/ | ngspice decks and the co-simulation harness of the logic |
+| rtl/ | start-up logic |
+| aegboost/ | sizing tables, output and body-bias measurements, the `top` bench driver |
+| signoff/ | sign-off configuration, the copied limits, the pending list |
+| tests/ | pytest, directed logic cases in tests/cases/ |
+| doc/ | design review, design notes, the sizing plot |
