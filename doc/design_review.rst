@@ -21,7 +21,8 @@ the schematic unless a row says otherwise.
      - high
      - 50 pF flying capacitors. The project row ``body_bias`` holds the peak under 0.6 V at every
        corner.
-     - ``top`` prints ``body_bias_peak`` over the whole run (0.388 V at tt); row ``body_bias``.
+     - ``top`` prints ``body_bias_peak`` over the whole run (0.388 V at tt, 0.463 V at ff_hot,
+       0.399 V at ss_cold); row ``body_bias``.
    * - R2
      - Start-up from zero: the stage drop approaches (V_ideal - vout)/N, which could push the body
        bias to 0.66 to 0.8 V in the first window.
@@ -32,14 +33,16 @@ the schematic unless a row says otherwise.
    * - R3
      - DTMOS junction current at ff_hot: efficiency fails near 270 um of DTMOS NMOS.
      - high
-     - Not met. The switches needed 160 um each (1280 um in the pump) and the driver 2000 um to
-       work at all at tt, far over the 200 um budget. The efficiency row at ff_hot is open.
+     - Held, and not met. The switches needed 160 um each (1280 um in the pump) and the driver
+       2000 um to work at all at tt, far over the 200 um budget. At ff_hot the driver draws
+       23.6 uA of the 24.6 uA input and the efficiency is 13.9 %. The row is open.
      - ``top`` prints the input-current breakdown (pump, driver, ideal, excess); row
        ``efficiency`` at ff_hot.
    * - R4
      - ss_cold: the lvt PMOS conducts 8 to 15 times less, so no code reaches the trip.
      - high
-     - Waits for the corner work. The clock driver is the weaker part at ss_cold in this first cut.
+     - Held. Started at 1.30 V, the output collapses to 0.007 V at ss_cold and no code passes.
+       The clock driver is the weaker part at ss_cold in this first cut. Open.
      - rows ``vout_mean``, ``efficiency`` and ``calibration_code`` at ss_cold.
    * - R5
      - Comparator kickback of up to 0.2 V on the 2.49 MOhm tap, against a stiff reference.
@@ -77,9 +80,9 @@ the schematic unless a row says otherwise.
        V_phi plus a 0.4 V stage drop.
      - medium
      - Did not hold in simulation: from zero the flying nodes follow their phases and the peak
-       stays near V_phi (0.39 V at tt and 0.48 V at ff_hot with ideal clocks; the start-up bench
-       prints the figure with the real driver). No soft start is built. The start-up bench fails
-       above 0.6 V through the row ``body_bias_startup``.
+       stays near V_phi. The start-up bench with the real driver gives 0.369 V at tt, 0.382 V at
+       ss_cold and 0.436 V at ff_hot from a 0.45 V input. No soft start is built. The start-up
+       bench fails above 0.6 V through the row ``body_bias_startup``.
      - ``startup`` at every corner; row ``body_bias_startup``.
    * - C2
      - An input that arrives after reset: code 7 is judged after 78 us of input and fails, and the

@@ -169,6 +169,18 @@ module ctrl_cases_tb;
     for (longint i = 0; i < count && !cal_done; i++) @(negedge clk_ref);
   endtask
 
+  // A late input: cal_done within 3 ms of the input, at a code within one step of 4.
+  function automatic string check_late();
+    string why = "";
+    int chosen = int'(code);
+    if (!done_seen) return " cal_done never rose;";
+    if (done_time - arrival > LIMIT)
+      why = {why, $sformatf(" cal_done %.0f us after the input;", (done_time - arrival) / 1000.0)};
+    if (chosen < 3 || chosen > 5) why = {why, $sformatf(" code %0d;", chosen)};
+    if (no_pass) why = {why, " no_pass high;"};
+    return why;
+  endfunction
+
   task automatic report(input string name, input string why);
     if (unknown) why = {why, " x/z on an output after reset;"};
     if (why == "") $display("case %s: pass", name);
@@ -223,7 +235,6 @@ module ctrl_cases_tb;
   initial begin
     string why;
     int    windows;
-    int    chosen;
     bit    outside;
     longint wait_length;
     int    pump_codes[$];
@@ -301,29 +312,13 @@ module ctrl_cases_tb;
     // input 400 us after reset, lowest 4
     begin_case(4, 400_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 1380);
-    why = "";
-    chosen = int'(code);
-    if (!done_seen) why = " cal_done never rose;";
-    else begin
-      if (done_time - arrival > LIMIT)
-        why = {why, $sformatf(" cal_done %.0f us after the input;", (done_time - arrival) / 1000.0)};
-      if (chosen < 3 || chosen > 5) why = {why, $sformatf(" code %0d;", chosen)};
-      if (no_pass) why = {why, " no_pass high;"};
-    end
+    why = check_late();
     report("late_400us", why);
 
     // input 2.5 ms after reset, lowest 4
     begin_case(4, 2_500_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 8100);
-    why = "";
-    chosen = int'(code);
-    if (!done_seen) why = " cal_done never rose;";
-    else begin
-      if (done_time - arrival > LIMIT)
-        why = {why, $sformatf(" cal_done %.0f us after the input;", (done_time - arrival) / 1000.0)};
-      if (chosen < 3 || chosen > 5) why = {why, $sformatf(" code %0d;", chosen)};
-      if (no_pass) why = {why, " no_pass high;"};
-    end
+    why = check_late();
     report("late_2500us", why);
 
     // manual mode holds code_manual and never senses

@@ -34,9 +34,15 @@ All figures come from the transistor-level schematic (no block is drawn yet), wi
 | peak forward body bias, whole search | 0.388 V | tt | under 0.6 V | same run |
 | trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | tt | within 45 mV | `signoff sim signoff/aegboost.toml trip --corner tt --samples 30` |
 | sense-path current over a calibration | 0.58 nA | tt | at most 0.2 uA | `signoff sim signoff/aegboost.toml sense_current --corner tt` |
-| start-up from zero at code 15 | does not reach 1.20 V | tt | at most 0.5 ms | `signoff sim signoff/aegboost.toml startup --corner tt` |
+| start-up from zero at code 15 | does not reach 1.20 V in 0.55 ms | tt | at most 0.5 ms | `signoff sim signoff/aegboost.toml startup --corner tt` |
+| start-up from zero at code 15 | does not reach 1.20 V in 0.55 ms | ss_cold | at most 0.5 ms | same, `--corner ss_cold` |
+| start-up from zero at code 15 | 0.062 ms | ff_hot | at most 0.5 ms | same, `--corner ff_hot` |
+| peak forward body bias, start-up | 0.369, 0.382, 0.436 V | tt, ss_cold, ff_hot | under 0.6 V | same runs |
+| output, efficiency, ripple at the chosen code (1) | 1.304 V, 13.9 %, 30.7 mV | ff_hot | 1.20 V, 30 %, 80 mV | `signoff sim signoff/aegboost.toml top --corner ff_hot` |
+| input current: pump, driver | 1.00 uA, 23.6 uA | ff_hot | | same run |
+| output started at 1.30 V | collapses to 0.007 V, no code passes | ss_cold | at least 1.20 V | `signoff sim signoff/aegboost.toml top --corner ss_cold` |
 
-The pump does not yet start from all nodes at zero with the 1 uA load, and the corners ss_cold and ff_hot miss rows. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
+The pump does not yet start from all nodes at zero with the 1 uA load at tt and ss_cold, it collapses at ss_cold, and at ff_hot the forward body current of the driver's DTMOS NMOS holds the efficiency to 13.9 %. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
 
 ## Using it
 
