@@ -99,4 +99,5 @@ the schematic unless a row says otherwise.
      - Held, more strongly than the case predicted: 1.39 V at code 14 and 1.16 V at code 15 at tt.
        A failed code 15 returns to code 14 and holds it with no_pass. The settled output does not
        rise with code at the top of the range.
-     - directed Icarus case ``none_pass``; stretch row ``vout_low_input`` runs ``top`` at 0.30 V.
+     - directed Icarus case ``none_pass``; stretch row ``vout_low_input`` runs ``top`` at 0.30 V
+       (the output collapses to 0.030 V there, no_pass).

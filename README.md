@@ -38,11 +38,12 @@ All figures come from the transistor-level schematic (no block is drawn yet), wi
 | start-up from zero at code 15 | does not reach 1.20 V in 0.55 ms | ss_cold | at most 0.5 ms | same, `--corner ss_cold` |
 | start-up from zero at code 15 | 0.062 ms | ff_hot | at most 0.5 ms | same, `--corner ff_hot` |
 | peak forward body bias, start-up | 0.369, 0.382, 0.436 V | tt, ss_cold, ff_hot | under 0.6 V | same runs |
-| output, efficiency, ripple at the chosen code (1) | 1.304 V, 13.9 %, 30.7 mV | ff_hot | 1.20 V, 30 %, 80 mV | `signoff sim signoff/aegboost.toml top --corner ff_hot` |
+| output, efficiency, ripple at the chosen code (code 1) | 1.304 V, 13.9 %, 30.7 mV | ff_hot | 1.20 V, 30 %, 80 mV | `signoff sim signoff/aegboost.toml top --corner ff_hot` |
 | input current: pump, driver | 1.00 uA, 23.6 uA | ff_hot | | same run |
 | output started at 1.30 V | collapses to 0.007 V, no code passes | ss_cold | at least 1.20 V | `signoff sim signoff/aegboost.toml top --corner ss_cold` |
+| output from a 0.30 V input (stretch) | collapses to 0.030 V | tt | at least 1.20 V | `signoff run signoff/aegboost.toml`, point tt vin=0.3 |
 
-The pump does not yet start from all nodes at zero with the 1 uA load at tt and ss_cold, it collapses at ss_cold, and at ff_hot the forward body current of the driver's DTMOS NMOS holds the efficiency to 13.9 %. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
+The ripple row passes at ss_cold only because the collapsed output has 0.56 mV of ripple. The pump does not yet start from all nodes at zero with the 1 uA load at tt and ss_cold, it collapses at ss_cold, and at ff_hot the forward body current of the driver's DTMOS NMOS holds the efficiency to 13.9 %. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
 
 ## Using it
 
@@ -80,7 +81,7 @@ The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
 | sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
 
-These are CPU times of single runs on this machine, recorded as a benchmark, not tested. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are CPU times of single runs on this machine, recorded as a benchmark, not tested. A whole `.ci/run` took 23 minutes on 8 cores (90 CPU minutes). Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
