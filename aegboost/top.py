@@ -11,6 +11,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from aegboost import body_bias, measure
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -113,9 +115,7 @@ def main():
 
     # CALIBRATION
     done_at = level(data["v(cal_done)"], supply)
-    bits = [level(data[f"v(code{bit})"], supply) for bit in range(4)]
-    code_trace = sum(bits[bit].astype(int) << bit for bit in range(4))
-    code = int(code_trace[-1])
+    code = sum(int(level(data[f"v(code{bit})"], supply)[-1]) << bit for bit in range(4))
     finished = bool(done_at[-1])
     t_done = float(time[done_at.argmax()]) if done_at.any() else float("nan")
 
@@ -127,7 +127,8 @@ def main():
         raise SystemExit(f"top: the measurement window starts at {start * 1e3:.3f} ms, before calibration ended at {t_done * 1e3:.3f} ms")
     i_in = -data["i(vharvester)"]
     i_driver = data["i(v.xdut.vdriver_meter)"]
-    load = LOAD + 0 * time
+    # the bench load of benches/harness.inc, 1 uA once the output is above about 0.2 V
+    load = LOAD * np.tanh(np.maximum(data["v(vout)"], 0.0) / 0.1)
     vout_mean = measure.mean(time, data["v(vout)"], start, stop)
     efficiency = measure.efficiency(time, data["v(vout)"], load, data["v(vin)"], i_in, C_OUT, start, stop)
     ripple = measure.ripple_pp(time, data["v(vout)"], start, stop)
