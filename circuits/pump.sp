@@ -10,9 +10,10 @@ xm d g s g sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=24.8 as=27.6 pd=178
 
 * PMOS in its own n-well, which is the gate node.
 .subckt pump_pswitch d g s
-* 6 x 10 um: the lvt PMOS conducts about six times more per um than the NMOS here, and an off
-* lvt PMOS leaks about 36 nA/um at ff_hot whenever its VSG passes through zero
-xm d g s g sky130_fd_pr__pfet_01v8_lvt w=60 l=0.35 nf=6 ad=9.3 as=12.2 pd=68 ps=86
+* 3 x 10 um: the off switch sits at VSG near zero for its whole half period, where the lvt
+* PMOS leaks about 36 nA/um at ff_hot. 60 um returned 1.7 uA a stage from the output; 30 um
+* still holds 1.30 V at code 8 at ss_cold with clean phases
+xm d g s g sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=4.65 as=6.1 pd=34 ps=43
 .ends
 
 * FLYING CAPACITOR
