@@ -13,6 +13,13 @@ rreference reference_source vref 10k
 vharvester harvester 0 pwl(0 {input_at_zero*vin} {input_delay+1n} {input_at_zero*vin} {input_delay+1n+input_rise} {vin})
 rharvester harvester vin 2k
 
+* INPUT METERING
+* The top takes its clock driver's supply on its own pin. The 0 V source ties it to the
+* input, so i(vdriver_meter) is the driver's share of the input current.
+vdriver_meter vin vin_driver 0
+binput_current probe_current 0 v=-i(vharvester)
+binput_driver probe_driver 0 v=i(vdriver_meter)
+
 * 3.2 MHz reference from time zero, since the co-simulated logic only advances on its edges
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {156.25n-1n} 312.5n)
 rclock clock_source clk_ref 100

@@ -5,7 +5,7 @@ start-up from all nodes at zero, logic in manual mode at code 15
 .param manual_level=1 code_manual_value=15 input_at_zero=0 input_delay=0 input_rise=1u
 .include harness.inc
 
-xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
 
 
 * MEASUREMENTS
@@ -13,12 +13,24 @@ xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
 * crosses once, and the whole run when it never gets there, so a stalled pump still prints a
 * failing number.
 .meas tran vout_end avg v(vout) from=500u to=550u
+
+* INPUT CURRENT BREAKDOWN
+* Over the last 50 us. The ideal input of a four-stage pump is (N+1) times the 1 uA load.
+.meas tran input_current avg v(probe_current) from=500u to=550u
+.meas tran input_driver avg v(probe_driver) from=500u to=550u
+.meas tran input_current_ua param='1e6*input_current'
+.meas tran input_driver_ua param='1e6*input_driver'
+.meas tran input_pump_ua param='input_current_ua-input_driver_ua'
+.meas tran input_ideal_ua param='5'
+.meas tran input_excess_ua param='input_current_ua-input_ideal_ua'
+
 * RECORD
 * The pump and driver nodes go to body.txt, where the bench's post script finds the peak
 * forward body bias of every DTMOS device.
 .save v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.n1) v(xdut.xdrv.n2)
 + v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a)
 + v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
+.save v(probe_current) v(probe_driver)
 .control
 set wr_singlescale
 set wr_vecnames

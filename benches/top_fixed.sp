@@ -5,16 +5,14 @@ whole circuit at a fixed code: logic in manual mode at code 8
 .param manual_level=1 code_manual_value=8 input_at_zero=1 input_delay=0 input_rise=1u
 .include harness.inc
 
-xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
 
 * START
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
 
-
-* INPUT PROBES
-* Behavioural probes of the harvester's current and power into the IP; they drive nothing.
-binput_current probe_current 0 v=-i(vharvester)
+* INPUT POWER
+* Behavioural probe on the harness's input-current probe; it drives nothing.
 binput_power probe_power 0 v=v(vin)*v(probe_current)
 
 * MEASUREMENTS
@@ -26,14 +24,24 @@ binput_power probe_power 0 v=v(vin)*v(probe_current)
 .meas tran vout_stop find v(vout) at=500u
 .meas tran input_power avg v(probe_power) from=400u to=500u
 .meas tran input_current avg v(probe_current) from=400u to=500u
+.meas tran input_driver avg v(probe_driver) from=400u to=500u
 .meas tran efficiency param='100*(vout_mean*1u + 0.5*200p*(vout_stop*vout_stop-vout_start*vout_start)/100u)/input_power'
+
+* INPUT CURRENT BREAKDOWN
+* The ideal input of a four-stage pump is (N+1) times the 1 uA load.
+.meas tran input_current_ua param='1e6*input_current'
+.meas tran input_driver_ua param='1e6*input_driver'
+.meas tran input_pump_ua param='input_current_ua-input_driver_ua'
+.meas tran input_ideal_ua param='5'
+.meas tran input_excess_ua param='input_current_ua-input_ideal_ua'
+
 * RECORD
 * The pump and driver nodes go to body.txt, where the bench's post script finds the peak
 * forward body bias of every DTMOS device.
 .save v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.m1) v(xdut.xdrv.m2) v(xdut.xdrv.n1) v(xdut.xdrv.n2)
 + v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a)
 + v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
-.save v(probe_current) v(probe_power)
+.save v(probe_current) v(probe_driver) v(probe_power)
 .control
 set wr_singlescale
 set wr_vecnames
