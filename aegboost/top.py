@@ -2,7 +2,7 @@
 
 Run by signoff as the command bench `top`, once a corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and
 SIGNOFF_DIR set. It prints its figures as `name = value` and exits non-zero when ngspice fails or
-writes nothing usable.
+writes nothing usable, and when the calibration ended without a code that holds the output.
 """
 
 import os
@@ -19,23 +19,24 @@ ROOT = Path(__file__).resolve().parent.parent
 STAGES = 4
 LOAD = 1e-6
 C_OUT = 200e-12
+C_FLY = 50e-12
 REFERENCE_HZ = 3.2e6
+SETTLING_TAUS = 5
 STOP = 3.3e-3                 # calibration (2.4 ms on the normal path), settling and measurement
 MEASURE_SECONDS = 150e-6      # whole pump periods within the last 150 us
-VECTORS = ["i(vharvester)", "i(v.xdut.vdriver_meter)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
+VECTORS = ["i(vharvester)", "i(vdriver_meter)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
            "v(cal_done)", "v(no_pass)"] + body_bias.vectors()
 
 
-def metered_top():
-    """The top subcircuit with a 0 V meter in the clock driver's supply, for the input-current breakdown."""
-    text = (ROOT / "circuits/aegboost.sp").read_text()
-    line = next((line for line in text.splitlines() if line.lower().startswith("xdrv ")), None)
-    words = line.split() if line else []
-    if len(words) != 8 or words[5] != "vin":
-        raise SystemExit("top: circuits/aegboost.sp has no driver instance 'xdrv clk clk_n phi1 phi2 vin vss clock_driver'")
-    words[5] = "vin_driver"
-    metered = " ".join(words) + "\nvdriver_meter vin vin_driver 0"
-    return text.replace(line, metered)
+def pump_hz(code):
+    if not 0 <= code <= 15 or int(code) != code:
+        raise measure.MeasureError(f"pump code {code} is not one of 0 to 15")
+    return REFERENCE_HZ / (2 * (16 - code))
+
+
+def output_tau(code):
+    """Settling time constant of the output at a code, N C_out / (2 f C_fly)."""
+    return STAGES * C_OUT / (2 * pump_hz(code) * C_FLY)
 
 
 def kit_cells(names):
@@ -66,18 +67,17 @@ def deck(folder, corner):
     if '"./control.vvp"' not in harness:
         raise SystemExit("top: benches/control_logic.sp no longer names $ROOT/build/rtl/aegboost_ctrl.vvp")
     (folder / "control_logic.sp").write_text(harness)
-    (folder / "aegboost_metered.sp").write_text(metered_top())
     (folder / "standard_cells.sp").write_text(kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", harness)))))
 
     return f"""whole circuit, logic searching from 1.30 V at corner {corner}
 .include {header}
 .include {netlist}
-.include aegboost_metered.sp
+.include {ROOT / 'circuits/aegboost.sp'}
 .include standard_cells.sp
 .include control_logic.sp
 .param manual_level=0 code_manual_value=0 input_at_zero=1 input_delay=0 input_rise=1u
 .include {ROOT / 'benches/harness.inc'}
-xdut vin vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
 
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
@@ -96,6 +96,36 @@ wrdata top.txt {' '.join(VECTORS)}
 
 def level(values, supply):
     return values > supply / 2
+
+
+def last_rise(time, high):
+    """Time at which a logic record last went high, nan when it never did."""
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    if rises.size:
+        return float(time[rises[-1]])
+    return float(time[0]) if high[0] else float("nan")
+
+
+def calibration_faults(finished, no_pass, t_done, start, code):
+    """Reasons the output figures of a run must not be printed; empty when the calibration holds."""
+    faults = []
+    if not finished:
+        faults.append("cal_done is low at the end of the run")
+    if no_pass:
+        faults.append("no_pass is high at the end of the run")
+    if finished:
+        settled = t_done + SETTLING_TAUS * output_tau(code)
+        if start < settled:
+            faults.append(f"the measurement window starts at {start * 1e3:.3f} ms, less than {SETTLING_TAUS} output "
+                          f"time constants ({SETTLING_TAUS * output_tau(code) * 1e6:.0f} us at code {code}) after "
+                          f"cal_done rose at {t_done * 1e3:.3f} ms")
+    return faults
+
+
+def show(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()
 
 
 def main():
@@ -117,16 +147,31 @@ def main():
     done_at = level(data["v(cal_done)"], supply)
     code = sum(int(level(data[f"v(code{bit})"], supply)[-1]) << bit for bit in range(4))
     finished = bool(done_at[-1])
-    t_done = float(time[done_at.argmax()]) if done_at.any() else float("nan")
+    no_pass = bool(level(data["v(no_pass)"], supply)[-1])
+    t_done = last_rise(time, done_at)
 
-    # MEASUREMENT
-    period = 2 * (16 - code) / REFERENCE_HZ
+    period = 1 / pump_hz(code)
     count = max(1, int(MEASURE_SECONDS / period))
     start, stop = measure.whole_periods(time, period, count)
-    if finished and start < t_done:
-        raise SystemExit(f"top: the measurement window starts at {start * 1e3:.3f} ms, before calibration ended at {t_done * 1e3:.3f} ms")
+
+    # The first microsecond is left out: the operating point has both phases high until the logic's
+    # reset reaches the driver.
+    body_peak, well_peak = body_bias.peaks(data, start=1e-6)
+
+    calibration = {"chosen_code": code, "cal_done": int(finished), "no_pass": int(no_pass)}
+    if finished:
+        calibration["t_cal_done_ms"] = t_done * 1e3
+    calibration |= {"body_bias_peak": body_peak, "pwell_above_vout": well_peak, "window_start_ms": start * 1e3}
+
+    # A failed calibration prints why and no output figure, so a dead or unsettled output passes no row.
+    faults = calibration_faults(finished, no_pass, t_done, start, code)
+    if faults:
+        show(calibration)
+        raise SystemExit("top: no output figures, because " + "; ".join(faults))
+
+    # MEASUREMENT
     i_in = -data["i(vharvester)"]
-    i_driver = data["i(v.xdut.vdriver_meter)"]
+    i_driver = data["i(vdriver_meter)"]
     # the bench load of benches/harness.inc, 1 uA once the output is above about 0.2 V
     load = LOAD * np.tanh(np.maximum(data["v(vout)"], 0.0) / 0.1)
     vout_mean = measure.mean(time, data["v(vout)"], start, stop)
@@ -134,32 +179,20 @@ def main():
     ripple = measure.ripple_pp(time, data["v(vout)"], start, stop)
     input_total = measure.mean(time, i_in, start, stop)
     input_driver = measure.mean(time, i_driver, start, stop)
+    ideal = (STAGES + 1) * LOAD
 
-    # The first microsecond is left out: the operating point has both phases high until the logic's
-    # reset reaches the driver.
-    body_peak, well_peak = body_bias.peaks(data, start=1e-6)
-
-    figures = {
+    show({
         "vout_mean": vout_mean,
         "efficiency": efficiency,
         "ripple_pp": ripple * 1e3,
-        "chosen_code": code,
-        "cal_done": int(finished),
-        "no_pass": int(level(data["v(no_pass)"], supply)[-1]),
+        **calibration,
+        "window_periods": count,
         "input_current_ua": input_total * 1e6,
         "input_pump_ua": (input_total - input_driver) * 1e6,
         "input_driver_ua": input_driver * 1e6,
-        "input_ideal_ua": (STAGES + 1) * LOAD * 1e6,
-        "input_excess_ua": (input_total - (STAGES + 1) * LOAD) * 1e6,
-        "body_bias_peak": body_peak,
-        "pwell_above_vout": well_peak,
-        "window_start_ms": start * 1e3,
-        "window_periods": count,
-    }
-    if finished:
-        figures["t_cal_done_ms"] = t_done * 1e3
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+        "input_ideal_ua": ideal * 1e6,
+        "input_excess_ua": (input_total - ideal) * 1e6,
+    })
 
 
 if __name__ == "__main__":
