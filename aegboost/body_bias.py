@@ -1,7 +1,7 @@
 """Peak forward body bias of the DTMOS devices, from node voltages that a deck writes with wrdata.
 
 As a bench's post script it reads body.txt in $SIGNOFF_DIR and prints body_bias_peak and
-pwell_above_vout, and with --time-below the start-up time t_start. The command bench `top` calls `peaks` on its own record.
+pwell_above_dnw, and with --time-below the start-up time t_start. The command bench `top` calls `peaks` on its own record.
 """
 
 import argparse
@@ -15,15 +15,17 @@ from aegboost import measure
 PUMP = "xdut.xpump"
 DRIVER = "xdut.xdrv"
 STAGE_NODES = [("vin", f"{PUMP}.n1"), (f"{PUMP}.n1", f"{PUMP}.n2"), (f"{PUMP}.n2", f"{PUMP}.n3"), (f"{PUMP}.n3", "vout")]
-INVERTERS = [(f"{DRIVER}.n1", f"{DRIVER}.m1"), (f"{DRIVER}.n2", f"{DRIVER}.m2"), (f"{DRIVER}.m1", "xdut.phi1"), (f"{DRIVER}.m2", "xdut.phi2")]
+# clock, stage-1 output, header, final NMOS p-well, phase, other phase
+PHASES = [("clk_pump", f"{DRIVER}.xp1.n", f"{DRIVER}.xp1.header", f"{DRIVER}.xp1.xnf.body", "xdut.phi1", "xdut.phi2"),
+          ("clk_pump_n", f"{DRIVER}.xp2.n", f"{DRIVER}.xp2.header", f"{DRIVER}.xp2.xnf.body", "xdut.phi2", "xdut.phi1")]
 
 
 def nodes():
     names = {"vin", "vout"}
     for stage, (low, high) in enumerate(STAGE_NODES, start=1):
         names |= {f"{PUMP}.xs{stage}.a", f"{PUMP}.xs{stage}.b", low, high}
-    for gate, out in INVERTERS:
-        names |= {gate, out}
+    for phase in PHASES:
+        names |= set(phase)
     return sorted(names)
 
 
@@ -37,23 +39,40 @@ def stage_bias(a, b, low, high):
                               np.maximum(a, high) - b, np.maximum(b, high) - a])
 
 
-def inverter_bias(gate, out, rail):
-    """DTMOS inverter, bodies on the gate: NMOS body above ground or output, rail or output above the PMOS body."""
-    return np.maximum(gate - np.minimum(0.0, out), np.maximum(rail, out) - gate)
+def stage_well(a, b, high):
+    """The stage's p-wells (its flying nodes) above its deep n-well on the stage output."""
+    return np.maximum(a, b) - high
+
+
+def phase_bias(clock, gate, header, pwell, phase, other, rail):
+    """Each junction of one driver phase, all junctions of a device counted."""
+    return np.maximum.reduce([
+        np.maximum(rail, gate) - clock,          # stage-1 PMOS, n-well on the clock
+        -gate,                                   # stage-1 NMOS, drain below its grounded p-well
+        pwell - np.minimum(0.0, phase),          # final NMOS, p-well on the gate through its resistor
+        np.maximum(header, phase) - gate,        # pull-up PMOS, n-well on the gate
+        np.maximum(rail, header) - other])       # header PMOS, n-well on the other phase
 
 
 def peaks(data, start=None, stop=None):
-    """(peak forward body bias, highest p-well above vout) over [start, stop] of a record keyed by v(node)."""
+    """(peak forward bias of any body junction, highest p-well above its deep n-well) over [start, stop].
+
+    The first includes the second, because a p-well to deep n-well junction is a body junction too."""
     time = data["time"]
     keep = (time >= (time[0] if start is None else start)) & (time <= (time[-1] if stop is None else stop))
     if keep.sum() < 2:
         raise measure.MeasureError("the body-bias window holds fewer than two samples")
     v = {name: data[f"v({name})"][keep] for name in nodes()}
-    bias = [stage_bias(v[f"{PUMP}.xs{stage}.a"], v[f"{PUMP}.xs{stage}.b"], v[low], v[high])
-            for stage, (low, high) in enumerate(STAGE_NODES, start=1)]
-    bias += [inverter_bias(v[gate], v[out], v["vin"]) for gate, out in INVERTERS]
-    wells = [np.maximum(v[f"{PUMP}.xs{stage}.a"], v[f"{PUMP}.xs{stage}.b"]) - v["vout"] for stage in range(1, 5)]
-    return float(np.max(bias)), float(np.max(wells))
+    bias, wells = [], []
+    for stage, (low, high) in enumerate(STAGE_NODES, start=1):
+        a, b = v[f"{PUMP}.xs{stage}.a"], v[f"{PUMP}.xs{stage}.b"]
+        bias.append(stage_bias(a, b, v[low], v[high]))
+        wells.append(stage_well(a, b, v[high]))
+    for clock, gate, header, pwell, phase, other in PHASES:
+        bias.append(phase_bias(v[clock], v[gate], v[header], v[pwell], v[phase], v[other], v["vin"]))
+        wells.append(v[pwell] - v["vin"])
+    well = float(np.max(wells))
+    return max(float(np.max(bias)), well), well
 
 
 def time_below(data, volts):
@@ -79,7 +98,7 @@ def main():
     if args.time_below is not None:
         print(f"t_start = {time_below(data, args.time_below) * 1e3:.6g}")
     print(f"body_bias_peak = {body:.6g}")
-    print(f"pwell_above_vout = {well:.6g}")
+    print(f"pwell_above_dnw = {well:.6g}")
 
 
 if __name__ == "__main__":

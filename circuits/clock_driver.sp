@@ -1,55 +1,66 @@
 * Non-overlapping pump clock driver, powered from the harvester input
 
-* DTMOS INVERTER
-* Bodies on the input: the off device keeps its full threshold, the on device is forward biased
-* by at most the input voltage.
-.subckt driver_dtinv in out vin vss wn=1 wp=1 nf=1
-xn out in vss in sky130_fd_pr__nfet_01v8_lvt w={wn} l=0.35 nf={nf} ad={0.15*wn} as={0.15*wn+0.14*wn/nf} pd={wn+0.6*nf} ps={wn+0.6*nf+2*wn/nf}
-xp out in vin in sky130_fd_pr__pfet_01v8_lvt w={wp} l=0.35 nf={nf} ad={0.15*wp} as={0.15*wp+0.14*wp/nf} pd={wp+0.6*nf} ps={wp+0.6*nf+2*wp/nf}
+* BODY-LIMITED DTMOS NMOS
+* The p-well follows the gate through a poly resistor, so the on device's forward body bias
+* settles where the resistor's drop equals the junction current: about 1 mV below the gate at
+* ss_cold and about 0.1 V below it at ff_hot, where the junction current falls about twenty
+* times. The gate-to-body MIM carries each edge to the body.
+.subckt driver_nmos d g s pwell_ring
+* 200 x 10 um: 20 nA/um at ss_cold, so the phase falls in about 0.3 us under the pump's load
+xm d g s body sky130_fd_pr__nfet_01v8_lvt w=2000 l=0.35 nf=200 ad=300 as=310 pd=2300 ps=2340
+* 75 kOhm (R W of 150 MOhm um): lower values let the junction current through at ff_hot, higher
+* ones leave the body behind the gate at the top codes
+xr g body s sky130_fd_pr__res_xhigh_po w=0.35 l=10.1
+* 14.4 pF, eight 30 x 30 um units over the device, so the body takes most of a gate edge
+xc1 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc2 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc3 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc4 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc5 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc6 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc7 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc8 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* p-well (about 45 x 45 um) to the deep n-well on vin, held at its reverse-biased capacitance
+cpw body pwell_ring 0.3p
+cwb body 0 20f
+.ends
+
+* ONE PHASE
+* A gate-driven stage from the 1.8 V clock, then one DTMOS inverter whose pull-up waits, through
+* a header gated by the other phase, until that phase has fallen.
+.subckt driver_phase clk phi other vin vss
+* The 1.8 V clock turns the NMOS hard on, so it is small. The PMOS has its n-well on the clock
+* too: forward biased by vin when on, and 1.45 V reverse biased when off, where it leaks nothing
+* at ff_hot, so it can be wide enough to charge the final stage's 9 pF in tens of ns.
+xn1 n clk vss vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.35 nf=3 ad=4.5 as=6 pd=34 ps=44
+xp1 n clk vin clk sky130_fd_pr__pfet_01v8_lvt w=400 l=0.35 nf=40 ad=60 as=62 pd=460 ps=480
+
+xnf phi n vss vin driver_nmos
+* Pull-up 80 x 10 um at L = 0.5 um: an lvt PMOS at VGS = VBS = 0 leaks 2.9 nA/um at ff_hot
+* against 37 nA/um at L = 0.35 um, for a fifth of the drive at ss_cold
+xpf phi n header n sky130_fd_pr__pfet_01v8_lvt w=800 l=0.5 nf=80 ad=120 as=124 pd=920 ps=960
+* Header 60 x 10 um: no phase rises above half of vin before the other has fallen; the two off
+* devices in series also halve the leakage when this phase is low
+xph header other vin other sky130_fd_pr__pfet_01v8_lvt w=600 l=0.35 nf=60 ad=90 as=93 pd=690 ps=720
+
+* WELL DIODES
+* n-wells of the stage-1 PMOS (on the clock), the pull-up (on n) and the header (on the other
+* phase) to substrate
+xwc vss clk sky130_fd_pr__model__parasitic__diode_pd2nw area=120 perim=50
+xwn vss n sky130_fd_pr__model__parasitic__diode_pd2nw area=500 perim=120
+xwh vss other sky130_fd_pr__model__parasitic__diode_pd2nw area=250 perim=80
+
+* WIRE LOADS
+cwn n vss 40f
+cwh header vss 30f
+cwp phi vss 0.3p
 .ends
 
 * DRIVER
-* Each phase has its own chain of three stages, fed by one of the two complementary 1.8 V
-* clocks, so the chains match and no stage count sets the phase skew.
+* phi1 follows clk and phi2 follows clk_n, each through its own matched chain.
 .subckt clock_driver clk clk_n phi1 phi2 vin vss
-* Gate-driven input stages: the 1.8 V clock turns the NMOS hard on and holds the PMOS off with
-* 1.4 V to spare; the pull-up only has the input voltage, so it is made wide
-xn1 n1 clk_n vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18.3
-xp1 n1 clk_n vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=14.4 as=15.3 pd=106 ps=112
-xn2 n2 clk vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.35 nf=2 ad=1.2 as=2.3 pd=9.2 ps=18.3
-xp2 n2 clk vin vin sky130_fd_pr__pfet_01v8_lvt w=96 l=0.35 nf=16 ad=14.4 as=15.3 pd=106 ps=112
-
-* Middle stages skewed, 200 / 40 um: the output falls about twice as slowly as it rises, so each
-* phase rises late and falls early and the two never overlap high (20 ns gap at tt)
-xm1 n1 m1 vin vss driver_dtinv wn=200 wp=40 nf=8
-xm2 n2 m2 vin vss driver_dtinv wn=200 wp=40 nf=8
-
-* Final stages, 800 / 130 um, about 1.1 kOhm each way at tt: each carries the transfer current
-* of four flying capacitors, up to 60 uA on an edge into 10 pF of bottom-plate and top-plate
-* parasitics. Smaller final stages let the phases sag and the pump collapse above 400 kHz.
-xf1 m1 phi1 vin vss driver_dtinv wn=800 wp=130 nf=80
-xf2 m2 phi2 vin vss driver_dtinv wn=800 wp=130 nf=80
-
-* WELL DIODES
-* Each DTMOS NMOS p-well (its input node) sits in a deep n-well tied to vin; each DTMOS PMOS
-* n-well is its input node too. The p-wells are held at their reverse-biased capacitance, as in
-* the pump. The kit's combined models have no n-well to substrate diode, so the deep n-well one
-* stands in for it.
-cpw1 n1 vin 40f
-cpw2 n2 vin 40f
-cpw3 m1 vin 140f
-cpw4 m2 vin 140f
-xnw1 vss n1 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18
-xnw2 vss n2 sky130_fd_pr__model__parasitic__diode_ps2dn area=20 perim=18
-xnw3 vss m1 sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
-xnw4 vss m2 sky130_fd_pr__model__parasitic__diode_ps2dn area=60 perim=32
-xdnw vss vin sky130_fd_pr__model__parasitic__diode_ps2dn area=900 perim=120
-
-* WIRE LOADS
-cwn1 n1 vss 20f
-cwn2 n2 vss 20f
-cwm1 m1 vss 30f
-cwm2 m2 vss 30f
-cwp1 phi1 vss 0.3p
-cwp2 phi2 vss 0.3p
+xp1 clk phi1 phi2 vin vss driver_phase
+xp2 clk_n phi2 phi1 vin vss driver_phase
+* deep n-well under both final NMOS, on vin
+xdnw vss vin sky130_fd_pr__model__parasitic__diode_ps2dn area=5000 perim=300
 .ends

@@ -5,12 +5,14 @@ from aegboost import body_bias, measure
 
 
 def quiet_record(samples=11):
-    """Pump nodes all at the input, which forward-biases nothing, and driver nodes half way, which
-    forward-bias the driver's DTMOS bodies by 0.20 V."""
+    """Pump nodes all at the input, which forward-biases nothing, clocks high, and driver nodes half
+    way, which forward-bias the final NMOS p-wells by 0.20 V."""
     time = np.linspace(0.0, 10e-6, samples)
     levels = {"vin": 0.35, "vout": 0.35, "xdut.xpump.n1": 0.35, "xdut.xpump.n2": 0.35, "xdut.xpump.n3": 0.35,
-              "xdut.phi1": 0.2, "xdut.phi2": 0.2, "xdut.xdrv.n1": 0.2, "xdut.xdrv.n2": 0.2,
-              "xdut.xdrv.m1": 0.2, "xdut.xdrv.m2": 0.2}
+              "xdut.phi1": 0.2, "xdut.phi2": 0.2, "clk_pump": 1.8, "clk_pump_n": 1.8}
+    for phase in ("xp1", "xp2"):
+        levels.update({f"xdut.xdrv.{phase}.n": 0.2, f"xdut.xdrv.{phase}.header": 0.35,
+                       f"xdut.xdrv.{phase}.xnf.body": 0.2})
     inputs = ["vin", "xdut.xpump.n1", "xdut.xpump.n2", "xdut.xpump.n3"]
     for stage in range(1, 5):
         for node in "ab":
@@ -51,14 +53,29 @@ def test_worst_of_two_unequal_peaks_in_both_orders():
         assert body == pytest.approx(0.52)
 
 
-def test_driver_stage_counts():
+def test_driver_pull_up_counts():
     data = quiet_record()
-    data["v(xdut.xdrv.m2)"][3] = 0.05                 # PMOS body 0.30 V below the rail
+    data["v(xdut.xdrv.xp2.n)"][3] = 0.05              # PMOS body 0.30 V below the header
     body, _ = body_bias.peaks(data)
     assert body == pytest.approx(0.30)
 
 
-def test_pwell_above_vout_is_reported_with_its_sign():
+def test_stage_one_pmos_on_a_low_clock_counts():
+    data = quiet_record()
+    data["v(clk_pump)"][7] = 0.0                      # n-well on the clock, 0.35 V below vin
+    body, _ = body_bias.peaks(data)
+    assert body == pytest.approx(0.35)
+
+
+def test_driver_pwell_above_its_deep_nwell():
+    data = quiet_record()
+    data["v(xdut.xdrv.xp1.xnf.body)"][2] = 0.35 + 0.10
+    body, well = body_bias.peaks(data)
+    assert well == pytest.approx(0.10)
+    assert body == pytest.approx(0.45)
+
+
+def test_pwell_above_its_deep_nwell_is_reported_with_its_sign():
     data = quiet_record()
     data["v(xdut.xpump.xs4.b)"][5] = 0.35 + 0.07
     _, well = body_bias.peaks(data)

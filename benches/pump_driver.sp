@@ -1,0 +1,98 @@
+pump and clock driver at a fixed code: phase shape, levels, overlap and supply current
+
+.include ../circuits/pump.sp
+.include ../circuits/clock_driver.sp
+.include pump_driver.inc
+.csparam pump_code = {code}
+
+.save v(vin) v(vout) v(phi1) v(phi2) v(probe_high1) v(probe_high2) v(probe_both) v(probe_transfer)
++ i(vharvester) i(vdriver_meter)
+
+.control
+* TIMING
+* 40 us to leave the start, then 40 whole pump periods; figures over the last four.
+let period = 2*(16 - pump_code)/3.2e6
+let t_stop = 40e-6 + 40*period
+let t_start = t_stop - 4*period
+tran 2n $&t_stop
+
+* MEASUREMENTS
+* Each starts at a sentinel, because a failed measure keeps its old value.
+let vout_avg = -99
+let duty_phase1 = -99
+let duty_phase2 = -99
+let both_peak = -99
+let supply_avg = -99
+let harvester_avg = -99
+let transfer_avg = -99
+let vin_avg = -99
+meas tran vout_avg avg v(vout) from=$&t_start to=$&t_stop > measures.log
+meas tran duty_phase1 avg v(probe_high1) from=$&t_start to=$&t_stop > measures.log
+meas tran duty_phase2 avg v(probe_high2) from=$&t_start to=$&t_stop > measures.log
+meas tran both_peak max v(probe_both) from=$&t_start to=$&t_stop > measures.log
+meas tran supply_avg avg i(vdriver_meter) from=$&t_start to=$&t_stop > measures.log
+meas tran harvester_avg avg i(vharvester) from=$&t_start to=$&t_stop > measures.log
+meas tran transfer_avg avg v(probe_transfer) from=$&t_start to=$&t_stop > measures.log
+meas tran vin_avg avg v(vin) from=$&t_start to=$&t_stop > measures.log
+
+* LEVELS
+* Each phase is sampled at the end of its high and of its low half, just before the clock edge
+* reaches the driver, where the pump's transfer has settled as far as it will.
+let t_first = t_stop - period/2 - 1e-9
+let t_second = t_stop - 1e-9
+let phase1_first = -99
+let phase1_second = -99
+let phase2_first = -99
+let phase2_second = -99
+let vin_first = -99
+let vin_second = -99
+meas tran phase1_first find v(phi1) at=$&t_first > measures.log
+meas tran phase1_second find v(phi1) at=$&t_second > measures.log
+meas tran phase2_first find v(phi2) at=$&t_first > measures.log
+meas tran phase2_second find v(phi2) at=$&t_second > measures.log
+meas tran vin_first find v(vin) at=$&t_first > measures.log
+meas tran vin_second find v(vin) at=$&t_second > measures.log
+
+let checks = vector(14)
+let checks[0] = vout_avg
+let checks[1] = duty_phase1
+let checks[2] = duty_phase2
+let checks[3] = both_peak
+let checks[4] = supply_avg
+let checks[5] = harvester_avg
+let checks[6] = transfer_avg
+let checks[7] = vin_avg
+let checks[8] = phase1_first
+let checks[9] = phase1_second
+let checks[10] = phase2_first
+let checks[11] = phase2_second
+let checks[12] = vin_first
+let checks[13] = vin_second
+if vecmin(checks) = -99
+  echo "pump_driver: a measure failed"
+  quit 1
+end
+
+* FIGURES
+* Each phase is high at one sample and low at the other; min and max are written out, because
+* the control language has them only over a vector.
+let vout_mean = vout_avg
+let duty_low = 100*((duty_phase1)+(duty_phase2)-abs((duty_phase1)-(duty_phase2)))/2
+let duty_high = 100*((duty_phase1)+(duty_phase2)+abs((duty_phase1)-(duty_phase2)))/2
+let high1 = ((phase1_first/vin_first)+(phase1_second/vin_second)+abs((phase1_first/vin_first)-(phase1_second/vin_second)))/2
+let high2 = ((phase2_first/vin_first)+(phase2_second/vin_second)+abs((phase2_first/vin_first)-(phase2_second/vin_second)))/2
+let high_drop = 100*(1 - ((high1)+(high2)-abs((high1)-(high2)))/2)
+let low1 = ((phase1_first)+(phase1_second)-abs((phase1_first)-(phase1_second)))/2
+let low2 = ((phase2_first)+(phase2_second)-abs((phase2_first)-(phase2_second)))/2
+let low_level = 1000*((low1)+(low2)+abs((low1)-(low2)))/2
+let overlap = 100*both_peak
+let driver_current = 1e6*supply_avg
+let transfer_current = 1e6*transfer_avg
+let driver_excess = driver_current - transfer_current
+let input_current = -1e6*harvester_avg
+let efficiency = 100*vout_avg*1e-6/(vin_avg*(-harvester_avg))
+print vout_mean duty_low duty_high high_drop low_level overlap
+print driver_current transfer_current driver_excess input_current efficiency
+.endc
+
+.end
