@@ -161,7 +161,7 @@ def main():
     calibration = {"chosen_code": code, "cal_done": int(finished), "no_pass": int(no_pass)}
     if finished:
         calibration["t_cal_done_ms"] = t_done * 1e3
-    calibration |= {"body_bias_peak": body_peak, "pwell_above_vout": well_peak, "window_start_ms": start * 1e3}
+    calibration |= {"body_bias_peak": body_peak, "pwell_above_dnw": well_peak, "window_start_ms": start * 1e3}
 
     # A failed calibration prints why and no output figure, so a dead or unsettled output passes no row.
     faults = calibration_faults(finished, no_pass, t_done, start, code)
