@@ -24,12 +24,14 @@ module aegboost_ctrl (
   localparam int unsigned WINDOW = 32;
   localparam int unsigned STROBE = 30;
   localparam int unsigned SAMPLE = 31;
+  localparam int unsigned RECHECKS = 3;   // short code 14 checks after a failed long one
 
   localparam logic [3:0] CODE_CHECK = 4'd14;
   localparam logic [3:0] CODE_TOP = 4'd15;
 
   typedef enum logic [2:0] {
     CHECK,   // code 14, long wait
+    RECHECK, // code 14, short wait
     TOP,     // code 15, short wait
     SEARCH,  // binary search over 0..14
     DONE,
@@ -81,6 +83,10 @@ module aegboost_ctrl (
   state_t      state;
   logic [10:0] tick;          // cycles since the trial code was set
   logic [10:0] wait_cycles;
+  logic [5:0]  slot;          // cycle of the sense window, 0 outside one
+  logic [3:0]  open_phase;
+  logic [3:0]  half_count;
+  logic [1:0]  rechecks_left;
   logic [3:0]  low;
   logic [3:0]  high;
   logic        verdict;
@@ -89,26 +95,33 @@ module aegboost_ctrl (
   logic [3:0] next_low;
   logic [3:0] next_high;
 
-  assign wait_cycles = (state == TOP) ? 11'(WAIT_SHORT) : 11'(WAIT_LONG);
+  assign wait_cycles = (state == RECHECK || state == TOP) ? 11'(WAIT_SHORT) : 11'(WAIT_LONG);
   assign next_low = verdict ? low : code + 4'd1;
   assign next_high = verdict ? code : high;
 
+  // The window opens once the wait is over and the pump divider is at this count, so the
+  // strobe comes in the last reference cycle of a pump half period, where vout is lowest.
+  assign open_phase = 4'((5'(STROBE) + 5'd1) % (5'd16 - 5'(code)));
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      state      <= CHECK;
-      tick       <= '0;
-      code       <= CODE_CHECK;
-      low        <= '0;
-      high       <= CODE_CHECK;
-      verdict    <= 1'b0;
-      top_passed <= 1'b0;
-      sense_en_n <= 1'b1;
-      cmp_clk    <= 1'b0;
-      cal_done   <= 1'b0;
-      no_pass    <= 1'b0;
+      state         <= CHECK;
+      tick          <= '0;
+      slot          <= '0;
+      rechecks_left <= '0;
+      code          <= CODE_CHECK;
+      low           <= '0;
+      high          <= CODE_CHECK;
+      verdict       <= 1'b0;
+      top_passed    <= 1'b0;
+      sense_en_n    <= 1'b1;
+      cmp_clk       <= 1'b0;
+      cal_done      <= 1'b0;
+      no_pass       <= 1'b0;
     end else if (manual_mode) begin
       state      <= MANUAL;
       tick       <= '0;
+      slot       <= '0;
       code       <= code_manual_sync;
       top_passed <= 1'b0;
       sense_en_n <= 1'b1;
@@ -118,6 +131,7 @@ module aegboost_ctrl (
     end else if (restart) begin
       state      <= CHECK;
       tick       <= '0;
+      slot       <= '0;
       code       <= CODE_CHECK;
       top_passed <= 1'b0;
       sense_en_n <= 1'b1;
@@ -125,30 +139,45 @@ module aegboost_ctrl (
       cal_done   <= 1'b0;
       no_pass    <= 1'b0;
     end else if (state != DONE && state != MANUAL) begin
-      tick <= tick + 11'd1;
+
+      // settling wait
+      if (slot == '0) begin
+        tick <= tick + 11'd1;
+        if (tick >= wait_cycles - 11'd1 && half_count == open_phase) begin
+          sense_en_n <= 1'b0;
+          slot       <= 6'd1;
+        end
+      end else begin
+        slot <= slot + 6'd1;
+      end
 
       // sense window
-      if (tick == wait_cycles - 11'd1) sense_en_n <= 1'b0;
-      if (tick == wait_cycles + 11'(STROBE) - 11'd1) cmp_clk <= 1'b1;
+      if (slot == 6'(STROBE)) cmp_clk <= 1'b1;
 
       // The latch has had a whole cycle to settle since the strobe, so cmp_out
       // is sampled here without a synchronizer.
-      if (tick == wait_cycles + 11'(SAMPLE) - 11'd1) verdict <= cmp_out;
+      if (slot == 6'(SAMPLE)) verdict <= cmp_out;
 
       // decision
-      if (tick == wait_cycles + 11'(WINDOW) - 11'd1) begin
+      if (slot == 6'(WINDOW)) begin
         tick       <= '0;
+        slot       <= '0;
         sense_en_n <= 1'b1;
         cmp_clk    <= 1'b0;
 
         case (state)
-          CHECK:
+          CHECK, RECHECK:
             if (verdict) begin
               state      <= SEARCH;
               low        <= '0;
               high       <= CODE_CHECK;
               code       <= CODE_CHECK >> 1;
               top_passed <= 1'b0;
+            end else if (state == CHECK) begin
+              state         <= RECHECK;
+              rechecks_left <= 2'(RECHECKS - 1);
+            end else if (rechecks_left != '0) begin
+              rechecks_left <= rechecks_left - 2'd1;
             end else begin
               state <= TOP;
               code  <= CODE_TOP;
@@ -191,7 +220,6 @@ module aegboost_ctrl (
   // waits for the next half-period boundary and never cuts a pulse short.
   // The driver's two phase chains each take one of a registered complementary
   // pair, so both phases switch on the same reference edge.
-  logic [3:0] half_count;
 
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin

@@ -21,6 +21,9 @@ CASES = [
     "manual",
     "recal",
     "window",
+    "strobe_phase",
+    "recheck_pass",
+    "slow_start_700us",
     "pump_period",
 ]
 

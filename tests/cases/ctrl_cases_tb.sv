@@ -57,6 +57,7 @@ module ctrl_cases_tb;
   longint  code_change[$];
   int      code_seen[$];
   int      pump_half[$];
+  longint  pump_edge[$];
   int      pump_run;
   bit      unknown;
   bit      pair_broken;     // clk_pump_n not the complement of clk_pump
@@ -83,6 +84,7 @@ module ctrl_cases_tb;
     code_change.delete();
     code_seen.delete();
     pump_half.delete();
+    pump_edge.delete();
     pump_run = 0;
     unknown = 1'b0;
     pair_broken = 1'b0;
@@ -126,6 +128,7 @@ module ctrl_cases_tb;
 
     if (clk_pump !== last_pump) begin
       pump_half.push_back(pump_run);
+      pump_edge.push_back(cycle);
       pump_run = 1;
     end else begin
       pump_run++;
@@ -231,6 +234,28 @@ module ctrl_cases_tb;
     return why;
   endfunction
 
+  // Longest wait before a window at a code: the wait itself, then up to one pump half
+  // period less a cycle for the strobe to line up with the pump clock.
+  function automatic bit wait_fits(input longint length, input int trial, input int wait_cycles);
+    return length >= wait_cycles && length <= wait_cycles + 15 - trial;
+  endfunction
+
+  // Every strobe in the last reference cycle of a pump half period.
+  function automatic string check_strobe_phase();
+    string why = "";
+    bit    aligned;
+    foreach (strobe_rise[i]) begin
+      aligned = 1'b0;
+      foreach (pump_edge[j]) if (pump_edge[j] == strobe_rise[i] + 1) aligned = 1'b1;
+      if (!aligned) begin
+        why = {why, $sformatf(" strobe at cycle %0d, code %0d, not one cycle before a pump edge;",
+                              strobe_rise[i] - release_cycle, window_code[i])};
+        break;
+      end
+    end
+    return why;
+  endfunction
+
   // CASES
   initial begin
     string why;
@@ -288,9 +313,15 @@ module ctrl_cases_tb;
     outside = 1'b0;
     foreach (code_seen[i]) if (code_seen[i] != 14 && code_seen[i] != 15) outside = 1'b1;
     if (outside) why = {why, " codes", code_text(), ";"};
+    // three short rechecks of code 14 after each long check, then code 15
+    for (int i = 0; i < window_code.size(); i++)
+      if (window_code[i] != ((i % 5 == 4) ? 15 : 14)) begin
+        why = {why, " trial codes", trial_text(), ";"};
+        break;
+      end
     for (int i = 1; i < window_open.size() && i <= window_close.size(); i++) begin
       wait_length = window_open[i] - window_close[i - 1];
-      if (wait_length != ((window_code[i] == 15) ? 256 : 1500)) begin
+      if (!wait_fits(wait_length, window_code[i], (i % 5 == 0) ? 1500 : 256)) begin
         why = {why, $sformatf(" code %0d wait %0d cycles;", window_code[i], wait_length)};
         break;
       end
@@ -306,7 +337,7 @@ module ctrl_cases_tb;
     // only code 15 passes
     begin_case(15, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(15, " 14 15 14 15");
+    why = check_finish(15, " 14 14 14 14 15 14 14 14 14 15");
     report("only_15", why);
 
     // input 400 us after reset, lowest 4
@@ -378,10 +409,37 @@ module ctrl_cases_tb;
           why = {why, $sformatf(" window closes at cycle %0d;", window_close[i] - window_open[i])};
       end
       if (window_code[1] != 7) why = {why, " cycle 31 sample not taken as a pass;"};
-      if (window_open[1] - window_close[0] != 1500)
+      if (!wait_fits(window_open[1] - window_close[0], window_code[1], 1500))
         why = {why, $sformatf(" wait %0d cycles;", window_open[1] - window_close[0])};
     end
     report("window", why);
+
+    // strobe against the pump clock, over the codes of four searches
+    why = "";
+    pump_codes = '{4, 0, 14, 15};
+    foreach (pump_codes[k]) begin
+      begin_case(pump_codes[k], 0.0, 1'b0, 4'd0);
+      wait_done(LIMIT_CYCLES + 100);
+      if (!done_seen) why = {why, $sformatf(" lowest %0d: cal_done never rose;", pump_codes[k])};
+      why = {why, check_strobe_phase()};
+    end
+    report("strobe_phase", why);
+
+    // slow start: code 14 fails its first check and passes the first recheck
+    begin_case(4, 360_000.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(4, " 14 14 7 3 5 4");
+    if (window_open.size() > 1 && !wait_fits(window_open[1] - window_close[0], 14, 256))
+      why = {why, $sformatf(" recheck after %0d cycles;", window_open[1] - window_close[0])};
+    if (no_pass_seen) why = {why, " no_pass rose;"};
+    report("recheck_pass", why);
+
+    // slow start: code 14 first passes 700 us after reset, at the last recheck
+    begin_case(4, 550_000.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(4, " 14 14 14 14 7 3 5 4");
+    if (no_pass_seen) why = {why, " no_pass rose;"};
+    report("slow_start_700us", why);
 
     // pump clock period at codes 0, 7 and 15, and no runt on a code change
     why = "";
