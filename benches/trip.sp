@@ -19,8 +19,9 @@ let t_sample = window_start + 31*period
 let t_stop = t_sample + 10e-9
 
 * BRACKET
-* Every step is one sense window that halves the bracket. The vout seen at the
-* strobe is kept for both ends, so the divider droop is part of the result.
+* Every step is one sense window that halves the bracket. Both ends keep the vout
+* seen at the strobe, so the error is referred to vout at that instant and the
+* divider's droop before the strobe is left out of the result.
 let lo_set = 1.236
 let hi_set = 1.364
 let lo_vout = lo_set

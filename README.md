@@ -69,7 +69,30 @@ The driver takes a complementary pair of 1.8 V pump clocks, one for each phase c
 
 ## Logic
 
-The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 14 (1500-cycle wait, then a 32-cycle sense window). When it passes, a binary search over codes 0 to 14 follows, starting at code 7, with four decisions at most. When code 14 fails, a short decision at code 15 runs; code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to code 14, which is checked again until it passes. A late harvester input is found this way. In the sense window sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. A manual mode holds code_manual and opens no window.
+The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 14 after a long settling wait. When code 14 passes, a binary search over codes 0 to 14 follows, starting at code 7, with four decisions at most, and the chosen code is held with cal_done asserted until recal or reset. A manual mode holds code_manual and opens no window.
+
+A pump starting slowly from zero can miss the first strobe at code 14 (near 478 us), so a failed long check is followed by up to three rechecks of code 14 after short waits. When all of them fail, a short decision at code 15 runs. Code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to the long check of code 14. A late harvester input is found this way.
+
+| decision | code | wait, reference cycles |
+|---|---|---|
+| check | 14 | 1500 |
+| recheck, up to three | 14 | 256 |
+| code 15 | 15 | 256 |
+| search | 7, then by the search | 1500 |
+
+Every wait is followed by a sense window. sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. The window opens only when the pump divider is at the count that puts cycle 30 in the last reference cycle of a pump half period, so the comparator always sees vout at the bottom of its ripple. This lengthens a wait by at most 15 - code cycles.
+
+Calibration time from reset, with the output first passing code 14 at a given moment:
+
+| code 14 first passes | decided at | cal_done |
+|---|---|---|
+| before the check's strobe (478 us) | check | 2.40 ms |
+| 478 to 568 us | first recheck | 2.49 ms |
+| 568 to 658 us | second recheck | 2.58 ms |
+| 658 to 748 us | third recheck | 2.67 ms |
+| 748 us to 1.32 ms | check after code 15 | 3.24 ms |
+
+A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 14 between 478 and 700 us, the worst case is therefore a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.674 ms at worst by running the logic in Icarus with the first pass swept over 478 to 700 us in 0.5 us steps, for every lowest passing code from 0 to 14. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 568 and 700 us would then go through code 15 and end at 3.05 ms. When only code 15 passes, calibration ends at 1.68 ms.
 
 ## Benches
 
