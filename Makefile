@@ -30,9 +30,22 @@ tables: deps
 	python3 -m aegboost.tables --out $(BUILD)/tables --plot doc/gm_id_dtmos.png
 
 # MAIN JOB
-# The whole circuit at typical, with the logic searching for the code.
+# The whole circuit at typical, with the logic searching for the code. Only the typical input is
+# run, because the stretch row's 0.30 V point would double the time. signoff sim exits non-zero
+# while any row cannot be judged, so the job fails only when the run wrote no figures.
 top: deps rtl
-	signoff sim $(CONFIG) top --corner tt
+	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V, 3.3 ms), about 13 CPU minutes"
+	@out=$(BUILD)/signoff/top; status=0; \
+	signoff sim $(CONFIG) top --corner tt --at vin=0.35 --out $$out || status=$$?; \
+	if ! awk -F, 'NR > 1 && $$3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { found = 1 } END { exit !found }' \
+	    $$out/spec/values.csv 2>/dev/null; then \
+	  echo "make top: the run wrote no figures (signoff sim exit $$status), see $$out/spec/top" >&2; \
+	  exit $$(( status ? status : 1 )); \
+	fi; \
+	echo; echo "== results, from $$out/spec/table.md"; cat $$out/spec/table.md; \
+	if [ $$status -ne 0 ]; then \
+	  echo "make top: the run completed; signoff sim exit $$status stands for the rows missed or not judged above"; \
+	fi
 
 # TESTS AND SIGN-OFF
 test: deps rtl

@@ -49,7 +49,7 @@ The ripple row passes at ss_cold only because the collapsed output has 0.56 mV o
 
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
-- `make top` runs the main job: the whole circuit at typical, with the logic searching for the code, and prints its results.
+- `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 13 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
 - `make check` passes the tests: it builds the logic and the sizing tables, runs pytest, runs `signoff run` on `signoff/aegboost.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
