@@ -139,7 +139,6 @@ module aegboost_ctrl (
       cal_done   <= 1'b0;
       no_pass    <= 1'b0;
     end else if (state != DONE && state != MANUAL) begin
-
       // settling wait
       if (slot == '0) begin
         tick <= tick + 11'd1;
@@ -220,7 +219,6 @@ module aegboost_ctrl (
   // waits for the next half-period boundary and never cuts a pulse short.
   // The driver's two phase chains each take one of a registered complementary
   // pair, so both phases switch on the same reference edge.
-
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       clk_pump   <= 1'b0;
