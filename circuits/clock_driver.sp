@@ -2,15 +2,15 @@
 
 * BODY-LIMITED DTMOS NMOS
 * The p-well follows the gate through a poly resistor, so the on device's forward body bias
-* settles where the resistor's drop equals the junction current: about 1 mV below the gate at
-* ss_cold and about 0.1 V below it at ff_hot, where the junction current falls about twenty
-* times. The gate-to-body MIM carries each edge to the body.
+* settles where the resistor's drop equals the junction current: close to the gate at ss_cold
+* and well below it at ff_hot, where the junction current would otherwise pass microamps. The
+* gate-to-body MIM carries each edge to the body.
 .subckt driver_nmos d g s pwell_ring
 * 200 x 10 um: 20 nA/um at ss_cold, so the phase falls in about 0.3 us under the pump's load
 xm d g s body sky130_fd_pr__nfet_01v8_lvt w=2000 l=0.35 nf=200 ad=300 as=310 pd=2300 ps=2340
-* 75 kOhm (R W of 150 MOhm um): lower values let the junction current through at ff_hot, higher
-* ones leave the body behind the gate at the top codes
-xr g body s sky130_fd_pr__res_xhigh_po w=0.35 l=10.1
+* 600 kOhm: at 75 kOhm the body current at ff_hot reached 0.7 uA a phase. The MIM carries the
+* edges, so the larger resistor costs nothing at tt or ss_cold.
+xr g body s sky130_fd_pr__res_xhigh_po w=0.35 l=81
 * 14.4 pF, eight 30 x 30 um units over the device, so the body takes most of a gate edge
 xc1 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc2 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
