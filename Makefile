@@ -7,7 +7,7 @@ CONFIG := signoff/aegboost.toml
 # nothing depends on what the machine or HOME already holds.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps rtl tables test signoff top check clean
+.PHONY: all deps rtl tables layout layout-plot test signoff top check clean
 
 all: rtl
 
@@ -24,6 +24,15 @@ rtl: $(BUILD)/rtl/aegboost_ctrl.vvp
 $(BUILD)/rtl/aegboost_ctrl.vvp: rtl/aegboost_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s aegboost_ctrl -o $@ $<
+
+# PUMP LAYOUT
+layout: $(BUILD)/layout/pump.gds
+
+$(BUILD)/layout/pump.gds: layout/pump.py $(VENV)/ready
+	$(VENV)/bin/python layout/pump.py $@
+
+layout-plot: layout
+	$(VENV)/bin/python layout/plot.py $(BUILD)/layout/pump.gds doc/pump_layout.png
 
 # SIZING TABLES
 tables: deps
@@ -43,6 +52,7 @@ top: deps rtl
 	  exit $$(( status ? status : 1 )); \
 	fi; \
 	echo; echo "== results, from $$out/spec/table.md"; cat $$out/spec/table.md; \
+	echo "The stretch row of the 0.30 V input is judged here on the 0.35 V run, which --at puts in place of its own point."; \
 	if [ $$status -ne 0 ]; then \
 	  echo "make top: the run completed; signoff sim exit $$status stands for the rows missed or not judged above"; \
 	fi
@@ -51,10 +61,10 @@ top: deps rtl
 test: deps rtl
 	python3 -m pytest -q tests
 
-signoff: deps rtl
+signoff: deps rtl layout
 	signoff run $(CONFIG)
 
-check: tables test
+check: tables test layout
 	status=0; signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
