@@ -7,7 +7,7 @@ CONFIG := signoff/aegboost.toml
 # nothing depends on what the machine or HOME already holds.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps rtl tables layout layout-plot test signoff top check clean
+.PHONY: all deps rtl tables layout layout-plot test signoff top crossings check clean
 
 all: rtl
 
@@ -56,6 +56,14 @@ top: deps rtl
 	if [ $$status -ne 0 ]; then \
 	  echo "make top: the run completed; signoff sim exit $$status stands for the rows missed or not judged above"; \
 	fi
+
+# CORNER CROSSINGS
+# Each block's short benches at the crossings of the specification's ranges, one run at a time on
+# one core, outside CI. The script writes doc/crossings.md even when a run fails, and then exits
+# non-zero.
+crossings:
+	@echo "make crossings: 30 short bench runs at six crossing corners, one after another, about 16 CPU minutes"
+	python3 -m aegboost.crossings --config crossings/aegboost_crossings.toml --out $(BUILD)/signoff/crossings --doc doc/crossings.md
 
 # TESTS AND SIGN-OFF
 test: deps rtl
