@@ -43,25 +43,12 @@ xpb b a out pump_pswitch
 xca a pa pump_flying
 xcb b pb pump_flying
 
-* WELL DIODES
+* WELLS
 * The stage's deep n-well sits on its own output, which is the highest node of the stage in
 * operation, so a p-well rises above it only by the PMOS switch's drop; the junction is counted
-* in the body-bias figures. The p-wells (12 x 12 um) are held at their reverse-biased
-* capacitance, because the kit's pw2dn diode slows the transient about tenfold.
-cpa a out 80f
-cpb b out 80f
-xdnw vss out sky130_fd_pr__model__parasitic__diode_ps2dn area=700 perim=110
-* n-well of each PMOS (12 x 6 um) to substrate
-xva vss a sky130_fd_pr__model__parasitic__diode_pd2nw area=72 perim=36
-xvb vss b sky130_fd_pr__model__parasitic__diode_pd2nw area=72 perim=36
-
-* WIRE LOADS
-* flying-node routing, and the MIM bottom plates (metal3, 25000 um2) to substrate
-cwa a vss 0.15p
-cwb b vss 0.15p
-cba pa vss 0.85p
-cbb pb vss 0.85p
-cwo out vss 0.1p
+* in the body-bias figures. The drawn wells extract as linear capacitance only: each p-well to
+* the deep n-well, and the deep n-well and each PMOS n-well to the substrate, which is vss. The
+* PDK's well diodes are not extracted as devices, so none is listed here.
 .ends
 
 * OUTPUT AND INPUT CAPACITORS
