@@ -10,10 +10,10 @@ xm d g s g sky130_fd_pr__nfet_01v8_lvt w=160 l=0.35 nf=16 ad=24.8 as=27.6 pd=178
 
 * PMOS in its own n-well, which is the gate node.
 .subckt pump_pswitch d g s
-* 3 x 10 um: the off switch sits at VSG near zero for its whole half period, where the lvt
-* PMOS leaks about 36 nA/um at ff_hot. 60 um returned 1.7 uA a stage from the output; 30 um
-* still holds 1.30 V at code 8 at ss_cold with clean phases
-xm d g s g sky130_fd_pr__pfet_01v8_lvt w=30 l=0.35 nf=3 ad=4.65 as=6.1 pd=34 ps=43
+* 2 x 10 um: the off switch sits at VSG near zero for its whole half period, where the lvt
+* PMOS leaks about 36 nA/um at ff_hot. 60 um returned 1.7 uA a stage from the output and 30 um
+* held ff_hot near 28 %; 20 um costs nothing at tt and gives up ss_cold, which fails anyway
+xm d g s g sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=2 ad=3.1 as=4.1 pd=23 ps=29
 .ends
 
 * FLYING CAPACITOR
