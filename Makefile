@@ -69,11 +69,14 @@ crossings:
 test: deps rtl
 	python3 -m pytest -q tests
 
+# Every configuration in signoff/ is run; the pump's own one first, because it is short.
 signoff: deps rtl layout
+	signoff run signoff/pump.toml
 	signoff run $(CONFIG)
 
 check: tables test layout
-	status=0; signoff run $(CONFIG) || status=$$?; \
+	status=0; signoff run signoff/pump.toml || status=$$?; \
+	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

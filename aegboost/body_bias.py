@@ -12,6 +12,7 @@ import numpy as np
 
 from aegboost import measure
 
+# The whole-circuit benches simulate the extracted pump, whose flying nodes are named xs1_a and so on.
 PUMP = "xdut.xpump"
 DRIVER = "xdut.xdrv"
 STAGE_NODES = [("vin", f"{PUMP}.n1"), (f"{PUMP}.n1", f"{PUMP}.n2"), (f"{PUMP}.n2", f"{PUMP}.n3"), (f"{PUMP}.n3", "vout")]
@@ -23,7 +24,7 @@ PHASES = [("clk_pump", f"{DRIVER}.xp1.n", f"{DRIVER}.xp1.header", f"{DRIVER}.xp1
 def nodes():
     names = {"vin", "vout"}
     for stage, (low, high) in enumerate(STAGE_NODES, start=1):
-        names |= {f"{PUMP}.xs{stage}.a", f"{PUMP}.xs{stage}.b", low, high}
+        names |= {f"{PUMP}.xs{stage}_a", f"{PUMP}.xs{stage}_b", low, high}
     for phase in PHASES:
         names |= set(phase)
     return sorted(names)
@@ -65,7 +66,7 @@ def peaks(data, start=None, stop=None):
     v = {name: data[f"v({name})"][keep] for name in nodes()}
     bias, wells = [], []
     for stage, (low, high) in enumerate(STAGE_NODES, start=1):
-        a, b = v[f"{PUMP}.xs{stage}.a"], v[f"{PUMP}.xs{stage}.b"]
+        a, b = v[f"{PUMP}.xs{stage}_a"], v[f"{PUMP}.xs{stage}_b"]
         bias.append(stage_bias(a, b, v[low], v[high]))
         wells.append(stage_well(a, b, v[high]))
     for clock, gate, header, pwell, phase, other in PHASES:

@@ -27,14 +27,14 @@ xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_o
 * RECORD
 * The pump and driver nodes go to body.txt, where the bench's post script finds the peak
 * forward body bias of every DTMOS device.
-.save v(clk_pump) v(clk_pump_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xp1.header) v(xdut.xdrv.xp1.n) v(xdut.xdrv.xp1.xnf.body) v(xdut.xdrv.xp2.header) v(xdut.xdrv.xp2.n) v(xdut.xdrv.xp2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a) v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
+.save v(clk_pump) v(clk_pump_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xp1.header) v(xdut.xdrv.xp1.n) v(xdut.xdrv.xp1.xnf.body) v(xdut.xdrv.xp2.header) v(xdut.xdrv.xp2.n) v(xdut.xdrv.xp2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1_a) v(xdut.xpump.xs1_b) v(xdut.xpump.xs2_a) v(xdut.xpump.xs2_b) v(xdut.xpump.xs3_a) v(xdut.xpump.xs3_b) v(xdut.xpump.xs4_a) v(xdut.xpump.xs4_b)
 .save v(probe_current) v(probe_driver)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 tran 50n 550u uic
-wrdata body.txt v(clk_pump) v(clk_pump_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xp1.header) v(xdut.xdrv.xp1.n) v(xdut.xdrv.xp1.xnf.body) v(xdut.xdrv.xp2.header) v(xdut.xdrv.xp2.n) v(xdut.xdrv.xp2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1.a) v(xdut.xpump.xs1.b) v(xdut.xpump.xs2.a) v(xdut.xpump.xs2.b) v(xdut.xpump.xs3.a) v(xdut.xpump.xs3.b) v(xdut.xpump.xs4.a) v(xdut.xpump.xs4.b)
+wrdata body.txt v(clk_pump) v(clk_pump_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xp1.header) v(xdut.xdrv.xp1.n) v(xdut.xdrv.xp1.xnf.body) v(xdut.xdrv.xp2.header) v(xdut.xdrv.xp2.n) v(xdut.xdrv.xp2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1_a) v(xdut.xpump.xs1_b) v(xdut.xpump.xs2_a) v(xdut.xpump.xs2_b) v(xdut.xpump.xs3_a) v(xdut.xpump.xs3_b) v(xdut.xpump.xs4_a) v(xdut.xpump.xs4_b)
 * ngspice in batch mode would run the analysis again after the block
 quit
 .endc

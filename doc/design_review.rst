@@ -101,3 +101,131 @@ the schematic unless a row says otherwise.
        rise with code at the top of the range.
      - directed Icarus case ``none_pass``; stretch row ``vout_low_input`` runs ``top`` at 0.30 V
        (the output collapses to 0.030 V there, no_pass).
+
+Review of the first transistor cut
+----------------------------------
+
+The first cut was read from its own CI run and waveforms, and the revised plan was then reviewed
+afresh (D1 to D9 from the first cut, P1 to P5 from the plan). Figures are from the schematic
+unless a row says otherwise. Scratch runs named here were made outside the project's benches and
+are recorded in ``doc/notes/``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - D1
+     - ss_cold, code 14: the phases swing -0.04 to 0.27 V and are high for a small part of the
+       period; the duty cycle collapses along the driver chain and the output falls to 7 mV.
+     - high
+     - New driver: a wide gate-driven stage whose PMOS has its n-well on the 1.8 V clock, then one
+       DTMOS stage per phase with a header gated by the other phase. Not closed at ss_cold: the
+       duty cycle is 45.5 % at code 8 but 31.8 % at code 14, and no code passes the trip. Three
+       attempts and the device analysis are in the notes; rows open in signoff/pending.
+     - ``pump_driver`` rows ``driver_duty_low``, ``driver_high_level`` at codes 0, 8, 14, 15 and
+       every corner; ``top`` at ss_cold.
+   * - D2
+     - ff_hot: 23.5 of 24.6 uA through the driver, not explained by the known parts.
+     - high
+     - Measured by terminal (doc/notes/ff-hot-input-split.md): 34 nA/um of off current in the lvt
+       PMOS at VDS = 0.43 V, 5 uA of DTMOS body current, 10 uA only while switching. Body
+       resistor of 600 kOhm with a 14.4 pF gate-to-body MIM on the final NMOS, L = 0.5 um
+       pull-up in series with the header, gate-driven PMOS reverse biased when off. Efficiency at
+       ff_hot rose from 13.9 % to 36.8 % (top, code 0). The driver still draws 3.9 uA beyond the
+       transfer current, against a 1.5 uA bound.
+     - rows ``efficiency`` at ff_hot and ``driver_excess``.
+   * - D3
+     - The p-wells rise above the deep n-well on vout in start-up and in the ss_cold collapse,
+       held as a linear capacitor and counted by no row.
+     - high
+     - Each pump stage has its own deep n-well on its output, and the driver's on vin. The
+       p-well to deep n-well junctions are counted in ``body_bias_peak`` and printed as
+       ``pwell_above_dnw`` (0.387 V at ff_hot in top). The drawn pump extracts these junctions as
+       linear capacitance only. A scratch start-up run at ff_hot with the kit's pw2dn diode on
+       the driver's p-wells ran about thirteen times slower and reached 0.94 V instead of 1.52 V
+       at 60 us, so the stand-in is not harmless in start-up; this is open and listed under the
+       start-up row.
+     - rows ``pwell_bias`` and ``pwell_bias_startup``; ``body_bias`` and ``body_bias_startup``.
+   * - D4
+     - Comparator stuck low at tt: the window lands at code 14 and the output rows pass on a
+       circuit that failed.
+     - high
+     - ``top`` prints no output figures and fails when cal_done is low or no_pass is high at the
+       end, or when the window starts less than five output time constants after cal_done.
+     - rows ``calibration_done`` and ``calibration_pass`` at every corner; ``tests/test_top.py``.
+   * - D5
+     - The search assumes the output rises with code up to 14; the first cut peaked below 15.
+     - medium
+     - Not mended. ``code_step`` shows the settled output falling from code 13 to code 14 by
+       43 mV at tt, and at every crossing, because the driver's switching current grows with
+       frequency. Code 14 still passes the trip at tt and ff_hot, so the search ends correctly
+       there. Open in signoff/pending.
+     - row ``code_step`` at every corner; ``make crossings``.
+   * - D6
+     - The on DTMOS NMOS in deep n-well is also the kit's vertical NPN, not in the netlist.
+     - medium
+     - One scratch run at ff_hot, code 0, with sky130_fd_pr__npn_05v5 instances on every pump
+       switch and final driver NMOS (emitter areas from the drawn n+): output 1.521 V against
+       1.522 V without them, input current 11.42 uA against 11.41 uA. The body resistor keeps the
+       forward bias low enough that the NPN does not matter.
+     - recorded run (this row).
+   * - D7
+     - At the default tolerance the sense path's trip moves by tens of millivolts with the time
+       step, more than the margins of recorded decisions.
+     - high
+     - Not run: no top run at a resolving tolerance was made for this circuit. The strobe now
+       falls at a fixed pump phase (D8), which removes the ripple part of the margin question,
+       but not the numerical part. Open.
+     - none yet.
+   * - D8
+     - The strobe samples vout at an arbitrary point of its ripple, after 6 mV of droop.
+     - medium
+     - The sense window opens at the pump-divider count that puts the strobe in the last
+       reference cycle of a pump half period at every code. The trip bench's comment on droop
+       was corrected.
+     - directed Icarus case ``strobe_phase``.
+   * - D9
+     - The PMOS n-wells were held by the deep n-well diode model, with a comment that the kit
+       has no n-well diode.
+     - low
+     - pd2nw in the driver. The drawn pump extracts its n-wells as capacitance.
+     - reading.
+   * - P1
+     - An off lvt PMOS passes about 9.6 nA/um at ff_hot, so a driver sized for ss_cold leaks.
+     - high
+     - Measured worse: 36.5 nA/um at VDS = 0.45 V. pfet_01v8 and pfet_01v8_hvt do not conduct at
+       0.35 V, so the pull-up is lvt at L = 0.5 um (ratio 8 against 3.6) in series with the
+       header. The pump's PMOS switches went from 60 to 20 um (doc/notes/pump-pmos-leakage.md).
+     - rows ``driver_excess`` and ``efficiency`` at ff_hot.
+   * - P2
+     - A driver sized for start-up switches about 33 pF and costs the top codes.
+     - high
+     - Partly held: the gate-driven stage now carries the final stage's gates, and the output
+       still falls from code 13 to 14 (D5).
+     - row ``code_step``.
+   * - P3
+     - A series body resistor leaves the on device a fraction of its drive during the edge.
+     - medium
+     - The 14.4 pF gate-to-body MIM is twelve times the p-well's estimated capacitance. The body
+       node is recorded in every whole-circuit bench (``xnf.body``).
+     - ``pump_driver`` at ss_cold, codes 14 and 15.
+   * - P4
+     - A slow start at ss_cold fails the first code-14 check and pushes calibration past 3 ms.
+     - high
+     - Up to three short rechecks of code 14 before code 15 is tried; worst calibration time for
+       a first pass between 478 and 700 us is 2.674 ms (scratch Icarus sweep). The model's
+       start-up delay waits for the model.
+     - directed Icarus cases ``recheck_pass`` and ``slow_start_700us``.
+   * - P5
+     - The plan counted the junction table twice.
+     - medium
+     - Recomputed from the new circuit by terminal at ff_hot (doc/notes/driver-body-resistor.md).
+     - reading.
+
+Mismatch: the two phase chains are matched by layout intent only. No mismatch run of the pump
+and driver was made; the trip row keeps its 30 fixed-seed samples.

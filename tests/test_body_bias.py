@@ -16,7 +16,7 @@ def quiet_record(samples=11):
     inputs = ["vin", "xdut.xpump.n1", "xdut.xpump.n2", "xdut.xpump.n3"]
     for stage in range(1, 5):
         for node in "ab":
-            levels[f"xdut.xpump.xs{stage}.{node}"] = levels[inputs[stage - 1]]
+            levels[f"xdut.xpump.xs{stage}_{node}"] = levels[inputs[stage - 1]]
     data = {"time": time}
     for name in body_bias.nodes():
         data[f"v({name})"] = np.full(samples, levels[name])
@@ -31,14 +31,14 @@ def test_quiet_record_shows_only_the_driver():
 
 def test_nmos_body_above_its_source():
     data = quiet_record()
-    data["v(xdut.xpump.xs2.b)"][4] = 0.35 + 0.45      # body of the NMOS to node a, above n1
+    data["v(xdut.xpump.xs2_b)"][4] = 0.35 + 0.45      # body of the NMOS to node a, above n1
     body, _ = body_bias.peaks(data)
     assert body == pytest.approx(0.45)
 
 
 def test_pmos_terminal_above_its_body():
     data = quiet_record()
-    data["v(xdut.xpump.xs4.a)"][6] = 0.35 - 0.31       # body of the PMOS from node b to vout
+    data["v(xdut.xpump.xs4_a)"][6] = 0.35 - 0.31       # body of the PMOS from node b to vout
     data["v(vout)"][6] = 0.45
     body, _ = body_bias.peaks(data)
     assert body == pytest.approx(0.45 - 0.04)
@@ -47,8 +47,8 @@ def test_pmos_terminal_above_its_body():
 def test_worst_of_two_unequal_peaks_in_both_orders():
     for first, second in ((0.52, 0.41), (0.41, 0.52)):
         data = quiet_record()
-        data["v(xdut.xpump.xs1.b)"][2] = 0.35 + first
-        data["v(xdut.xpump.xs4.a)"][8] = 0.35 + second
+        data["v(xdut.xpump.xs1_b)"][2] = 0.35 + first
+        data["v(xdut.xpump.xs4_a)"][8] = 0.35 + second
         body, _ = body_bias.peaks(data)
         assert body == pytest.approx(0.52)
 
@@ -77,14 +77,14 @@ def test_driver_pwell_above_its_deep_nwell():
 
 def test_pwell_above_its_deep_nwell_is_reported_with_its_sign():
     data = quiet_record()
-    data["v(xdut.xpump.xs4.b)"][5] = 0.35 + 0.07
+    data["v(xdut.xpump.xs4_b)"][5] = 0.35 + 0.07
     _, well = body_bias.peaks(data)
     assert well == pytest.approx(0.07)
 
 
 def test_window_leaves_out_earlier_samples():
     data = quiet_record()
-    data["v(xdut.xpump.xs1.a)"][1] = 0.35 + 0.7        # at 1 us, before the window
+    data["v(xdut.xpump.xs1_a)"][1] = 0.35 + 0.7        # at 1 us, before the window
     assert body_bias.peaks(data)[0] == pytest.approx(0.7)
     assert body_bias.peaks(data, start=2e-6)[0] == pytest.approx(0.20)
 
@@ -96,7 +96,7 @@ def test_window_with_too_few_samples_fails():
 
 def test_missing_node_fails():
     data = quiet_record()
-    del data["v(xdut.xpump.xs3.b)"]
+    del data["v(xdut.xpump.xs3_b)"]
     with pytest.raises(KeyError):
         body_bias.peaks(data)
 
