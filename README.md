@@ -19,38 +19,38 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-All figures come from the transistor-level schematic (no block is drawn yet), with the logic co-simulated in ngspice through d_cosim and Icarus. Each names the run that made it. Rows not met, and parts not built, are listed in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 9504783 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Rows not met, and parts not built, are listed in `signoff/pending`.
 
-| figure | value | corner | specification | run |
+| row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| output at code 8, manual mode | 1.447 V | tt | at least 1.20 V | `signoff sim signoff/aegboost.toml top_fixed --corner tt` |
-| efficiency at code 8 | 60.9 % | tt | | same run |
-| code chosen by the search, output started at 1.30 V | 3 | tt | | `signoff sim signoff/aegboost.toml top --corner tt` |
-| output at the chosen code | 1.331 V | tt | at least 1.20 V | same run |
-| efficiency at the chosen code | 64.0 % | tt | at least 30 %, stretch 45 % | same run |
-| ripple at the chosen code | 10.7 mV | tt | at most 80 mV | same run |
-| reset to cal_done | 2.40 ms | tt | | same run |
-| input current: pump, driver | 1.00 uA, 5.33 uA | tt | | same run |
-| peak forward body bias, whole search | 0.388 V | tt | under 0.6 V | same run |
-| trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | tt | within 45 mV | `signoff sim signoff/aegboost.toml trip --corner tt --samples 30` |
-| sense-path current over a calibration | 0.58 nA | tt | at most 0.2 uA | `signoff sim signoff/aegboost.toml sense_current --corner tt` |
-| start-up from zero at code 15 | does not reach 1.20 V in 0.55 ms | tt | at most 0.5 ms | `signoff sim signoff/aegboost.toml startup --corner tt` |
-| start-up from zero at code 15 | does not reach 1.20 V in 0.55 ms | ss_cold | at most 0.5 ms | same, `--corner ss_cold` |
-| start-up from zero at code 15 | 0.062 ms | ff_hot | at most 0.5 ms | same, `--corner ff_hot` |
-| peak forward body bias, start-up | 0.369, 0.382, 0.436 V | tt, ss_cold, ff_hot | under 0.6 V | same runs |
-| output, efficiency, ripple at the chosen code (code 1) | 1.304 V, 13.9 %, 30.7 mV | ff_hot | 1.20 V, 30 %, 80 mV | `signoff sim signoff/aegboost.toml top --corner ff_hot` |
-| input current: pump, driver | 1.00 uA, 23.6 uA | ff_hot | | same run |
-| output started at 1.30 V | collapses to 0.007 V, no code passes | ss_cold | at least 1.20 V | `signoff sim signoff/aegboost.toml top --corner ss_cold` |
-| output from a 0.30 V input (stretch) | collapses to 0.030 V | tt | at least 1.20 V | `signoff run signoff/aegboost.toml`, point tt vin=0.3 |
+| code chosen by the search, output started at 1.30 V | 1 | none passes (no_pass) | 0 | |
+| vout_mean at the chosen code | 1.307 V | no figure | 1.558 V | at least 1.20 V |
+| efficiency at the chosen code | 63.8 % | no figure | 36.1 % | at least 30 %, stretch 45 % at tt |
+| ripple at the chosen code | 11.9 mV | no figure | 24.2 mV | at most 80 mV |
+| reset to cal_done | 2.40 ms | | 2.40 ms | |
+| input current through the driver, and beyond (N+1) I_L | 5.30 uA, 1.30 uA | no figure | 10.23 uA, 6.23 uA | |
+| peak forward body bias at the chosen code | 0.530 V | no figure | 0.553 V | under 0.6 V |
+| p-well above its deep n-well, chosen code | 0.186 V | no figure | 0.376 V | under 0.6 V |
+| start-up from zero at code 15 | 0.55 ms (0.835 V at the end) | 0.55 ms (0 V) | 0.047 ms | at most 0.5 ms |
+| peak forward body bias, start-up | 0.422 V | 0.446 V | 0.556 V | under 0.6 V |
+| output at code 8, manual mode (top_fixed) | 1.482 V, 60.4 % | | | at least 1.20 V |
+| settled output, code 14 minus code 13 (code_step) | -32 mV | -106 mV | -4.6 mV | rising |
+| driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.7 / 49.3 / 46.6 / 43.0 % | 47.7 / 45.5 / 31.8 / 0 % | about 50 % at every code | 45 to 55 % |
+| driver supply beyond the transfer current, code 0 | | | 4.10 uA | at most 1.5 uA |
+| trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | | | within 45 mV |
+| sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
+| pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
 
-The ripple row passes at ss_cold only because the collapsed output has 0.56 mV of ripple. The pump does not yet start from all nodes at zero with the 1 uA load at tt and ss_cold, it collapses at ss_cold, and at ff_hot the forward body current of the driver's DTMOS NMOS holds the efficiency to 13.9 %. `doc/notes/` gives the causes, and `signoff/pending` the best figures. The settled output does not rise with code at the top of the range: at tt it is 1.39 V at code 14 and 1.16 V at code 15, so the logic falls back to code 14 when code 15 fails.
+The driver rows at tt come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` command logs of that run. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero also misses at tt. The settled output falls from code 13 to code 14 at every corner, although code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, from the schematic pump before the layout key was set.
 
 ## Using it
 
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
 - `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 13 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
-- `make check` passes the tests: it builds the logic and the sizing tables, runs pytest, runs `signoff run` on `signoff/aegboost.toml` and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+- `make check` passes the tests: it builds the logic, the sizing tables and the pump's GDS (`make layout`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+- `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
+- `make layout-plot` redraws `doc/pump_layout.png` from the GDS.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
 
@@ -59,13 +59,15 @@ The project needs the `signoff` command, which judges every row of the specifica
 | block | file | ports | supply |
 |---|---|---|---|
 | pump | circuits/pump.sp | vin vout phi1 phi2 vss | input |
-| clock driver | circuits/clock_driver.sp | clk clk_n phi1 phi2 vin vss | input |
+| clock driver | circuits/clock_driver.sp | clk clk_n phi1 phi2 vin vss | input (own pin vin_driver on the top) |
 | divider | circuits/divider.sp | vout vtap vref vref_r sense_en_n vss | none |
 | comparator | circuits/comparator.sp | inp inn clk out vdd vss | 1.8 V |
-| top | circuits/aegboost.sp | vin vout vref vdd vss clk_pump clk_pump_n sense_en_n cmp_clk cmp_out | |
+| top | circuits/aegboost.sp | vin vin_driver vout vref vdd vss clk_pump clk_pump_n sense_en_n cmp_clk cmp_out | |
 | logic | rtl/aegboost_ctrl.sv | clk_ref rst_n recal manual code_manual[3:0] cmp_out, clk_pump clk_pump_n sense_en_n cmp_clk code[3:0] cal_done no_pass | 1.8 V |
 
-The driver takes a complementary pair of 1.8 V pump clocks, one for each phase chain, so that the two chains match (see `doc/notes/driver-phase-overlap.md`).
+The driver takes a complementary pair of 1.8 V pump clocks, one for each phase, so that the two phases match. Each phase has a gate-driven stage on the 1.8 V clock, whose PMOS has its n-well on the clock so that it leaks nothing when off, and one DTMOS stage. That stage's NMOS takes its body from its gate through a 600 kOhm poly resistor with a 14.4 pF gate-to-body MIM, which limits the junction current at ff_hot, and its pull-up (L = 0.5 um) waits through a header gated by the other phase, so the phases never overlap. The benches tie vin_driver to vin through a 0 V meter, so every whole-circuit bench prints the same input-current breakdown.
+
+The pump is drawn (`layout/pump.py`, 543 x 852 um, `doc/pump_layout.png`) and every bench simulates its extraction. Each stage has its own deep n-well on its output.
 
 ## Logic
 
@@ -103,8 +105,11 @@ A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus th
 | startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 5 min |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
 | sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
+| pump_driver | deck | pump and driver at one code, phase duty, levels, overlap and supply current, 40 us and 40 pump periods | 0.5 to 1 min a code |
+| code_step | deck | settled output at codes 13 and 14, 150 us each | about 1 min |
+| pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
-These are CPU times of single runs on this machine, recorded as a benchmark, not tested. A whole `.ci/run` took 23 minutes on 8 cores (90 CPU minutes). Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are CPU times of single runs on this machine, recorded as a benchmark, not tested; with the extracted pump, `top` took about 22 minutes at tt and ff_hot and 42 minutes at ss_cold and at the 0.30 V stretch point, where the pump stalls, and `startup` about 12 minutes a corner. A whole `.ci/run` took 45 minutes on 8 cores and 209 CPU minutes, over the 150 CPU minutes that keep it within two hours on a 2-core machine; this is listed in `signoff/pending`. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
@@ -113,7 +118,9 @@ These are CPU times of single runs on this machine, recorded as a benchmark, not
 | circuits/ | one hand-written SPICE subcircuit a block, and the top |
 | benches/ | ngspice decks and the co-simulation harness of the logic |
 | rtl/ | start-up logic |
-| aegboost/ | sizing tables, output and body-bias measurements, the `top` bench driver |
-| signoff/ | sign-off configuration, the copied limits, the pending list |
-| tests/ | pytest, directed logic cases in tests/cases/ |
-| doc/ | design review, design notes, the sizing plot |
+| aegboost/ | sizing tables, output and body-bias measurements, the `top` bench driver, the crossing table |
+| layout/ | gdstk script of the pump core and its plot |
+| crossings/ | configuration of the six crossing corners, used by `make crossings` only |
+| signoff/ | sign-off configurations (whole circuit, drawn pump), the copied limits, the pending list |
+| tests/ | pytest, directed logic cases in tests/cases/, planted faults in tests/faults/ |
+| doc/ | design review, design notes, crossing table, the sizing and layout plots |
