@@ -7,7 +7,7 @@ CONFIG := signoff/aegboost.toml
 # nothing depends on what the machine or HOME already holds.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps rtl tables layout layout-plot test signoff top crossings check clean
+.PHONY: all deps rtl tables layout layout-plot extracted test signoff top crossings check clean
 
 all: rtl
 
@@ -34,6 +34,13 @@ $(BUILD)/layout/pump.gds: layout/pump.py $(VENV)/ready
 layout-plot: layout
 	$(VENV)/bin/python layout/plot.py $(BUILD)/layout/pump.gds doc/pump_layout.png
 
+# Magic's extraction of the pump, its fingers merged for the whole-circuit benches
+extracted: $(BUILD)/extracted/pump_merged.spice
+
+$(BUILD)/extracted/pump_merged.spice: $(BUILD)/layout/pump.gds layout/merge_fingers.py signoff/pump.toml
+	signoff extract signoff/pump.toml pump
+	python3 layout/merge_fingers.py $(BUILD)/extracted/pump.spice $@
+
 # SIZING TABLES
 tables: deps
 	python3 -m aegboost.tables --out $(BUILD)/tables --plot doc/gm_id_dtmos.png
@@ -42,7 +49,7 @@ tables: deps
 # The whole circuit at typical, with the logic searching for the code. Only the typical input is
 # run, because the stretch row's 0.30 V point would double the time. signoff sim exits non-zero
 # while any row cannot be judged, so the job fails only when the run wrote no figures.
-top: deps rtl
+top: deps rtl extracted
 	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V, 3.3 ms), about 13 CPU minutes"
 	@out=$(BUILD)/signoff/top; status=0; \
 	signoff sim $(CONFIG) top --corner tt --at vin=0.35 --out $$out || status=$$?; \
@@ -70,11 +77,11 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ is run; the pump's own one first, because it is short.
-signoff: deps rtl layout
+signoff: deps rtl extracted
 	signoff run signoff/pump.toml
 	signoff run $(CONFIG)
 
-check: tables test layout
+check: tables test extracted
 	status=0; signoff run signoff/pump.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status

@@ -178,10 +178,15 @@ are recorded in ``doc/notes/``.
      - At the default tolerance the sense path's trip moves by tens of millivolts with the time
        step, more than the margins of recorded decisions.
      - high
-     - Not run: no top run at a resolving tolerance was made for this circuit. The strobe now
-       falls at a fixed pump phase (D8), which removes the ripple part of the margin question,
-       but not the numerical part. Open.
-     - none yet.
+     - One ``top`` run at tt (vin 0.35 V) was repeated from a copy of its generated deck with
+       ``.option reltol=1e-4`` added and nothing else changed, on commit 2e261e6 with no
+       uncommitted changes in the tree. Both runs made the same decisions (codes 14, 7, 3 and 1
+       passed, code 0 failed) and chose code 1. The closest decision is the pass at code 1, with
+       vout about 1.308 V at the strobe in both runs. At the default tolerance and at 1e-4:
+       cal_done rose at 2.403 ms in both, vout_mean 1.3074 and 1.3075 V, efficiency 63.79 % in
+       both, ripple 11.88 and 11.89 mV, about 24 and 36 CPU minutes. Only tt was rerun, and
+       ss_cold and ff_hot still run at the default tolerance.
+     - recorded run (this row).
    * - D8
      - The strobe samples vout at an arbitrary point of its ripple, after 6 mV of droop.
      - medium
@@ -227,5 +232,59 @@ are recorded in ``doc/notes/``.
      - Recomputed from the new circuit by terminal at ff_hot (doc/notes/driver-body-resistor.md).
      - reading.
 
-Mismatch: the two phase chains are matched by layout intent only. No mismatch run of the pump
-and driver was made; the trip row keeps its 30 fixed-seed samples.
+Mismatch: ``pump_driver`` was run at tt, code 8, with the kit's mismatch switched on
+(MC_MM_SWITCH=1) for seeds 1 to 10, the way signoff draws the trip row's samples, and once
+without it. The decks were generated on commit 2e261e6 and run from copies. The clock driver is
+the schematic and the pump its extraction, in which every finger draws its own mismatch. A
+check of the same draw showed 4.4 mV of threshold difference between two copies of the 30 um
+input NMOS and 0.36 mV between two copies of the 2000 um final NMOS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - nominal
+     - seeds 1 to 10
+     - row
+   * - duty_low
+     - 49.08 %
+     - 49.07 to 49.12 %
+     - at least 45 %
+   * - duty_high
+     - 49.10 %
+     - 49.08 to 49.13 %
+     - at most 55 %
+   * - high_drop
+     - 0.197 %
+     - 0.196 to 0.200 %
+     - within 5 %
+   * - low_level
+     - 0.332 mV
+     - 0.331 to 0.341 mV
+     - within 20 mV
+   * - overlap
+     - 12.70 %
+     - 12.22 to 13.01 %
+     - under 50 %
+   * - vout_mean
+     - 1.4653 V
+     - 1.4646 to 1.4663 V
+     -
+   * - driver_current
+     - 6.680 uA
+     - 6.666 to 6.692 uA
+     -
+   * - driver_excess
+     - 2.178 uA
+     - 2.159 to 2.184 uA
+     - judged at ff_hot, code 0
+   * - efficiency
+     - 56.48 %
+     - 56.37 to 56.60 %
+     -
+
+The spread of every driver figure is small against its margin. The widest is the overlap, 0.8 %
+of vin across the samples against 37 % of room to its bound. The devices that set the phases are
+wide enough that the two phase chains and the two halves of each stage do not depend on their
+matching for the driver rows at tt. Only code 8 at tt was run, and ten samples give a spread,
+not a 3-sigma bound. The trip row keeps its 30 fixed-seed samples.

@@ -48,7 +48,7 @@ The driver rows at tt come from the `pump_driver` runs of the same CI run; the o
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
 - `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 13 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
-- `make check` passes the tests: it builds the logic, the sizing tables and the pump's GDS (`make layout`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+- `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
 - `make layout-plot` redraws `doc/pump_layout.png` from the GDS.
 
@@ -67,7 +67,7 @@ The project needs the `signoff` command, which judges every row of the specifica
 
 The driver takes a complementary pair of 1.8 V pump clocks, one for each phase, so that the two phases match. Each phase has a gate-driven stage on the 1.8 V clock, whose PMOS has its n-well on the clock so that it leaks nothing when off, and one DTMOS stage. That stage's NMOS takes its body from its gate through a 600 kOhm poly resistor with a 14.4 pF gate-to-body MIM, which limits the junction current at ff_hot, and its pull-up (L = 0.5 um) waits through a header gated by the other phase, so the phases never overlap. The benches tie vin_driver to vin through a 0 V meter, so every whole-circuit bench prints the same input-current breakdown.
 
-The pump is drawn (`layout/pump.py`, 543 x 852 um, `doc/pump_layout.png`) and every bench simulates its extraction. Each stage has its own deep n-well on its output.
+The pump is drawn (`layout/pump.py`, 543 x 852 um, `doc/pump_layout.png`) and every bench simulates its extraction. Each stage has its own deep n-well on its output. Magic writes each finger as its own device, so `layout/merge_fingers.py` joins the parallel fingers into the schematic's multi-finger devices before the whole-circuit benches use the netlist, with the wiring capacitance unchanged. This halves their CPU time and moved no figure of top_fixed at tt by more than 0.01 mV or 0.01 %.
 
 ## Logic
 
