@@ -281,7 +281,9 @@ def document(runs, corners, config, state):
         "crossing corners and one row for trip without mismatch.",
         "",
         f"The circuits and benches are those of {state}. Every run uses one ngspice thread "
-        "and the fixed seed that signoff sets.",
+        "and the fixed seed that signoff sets. The pump is its extraction, as in the signed-off "
+        "runs, and the other blocks are schematics; signoff's status column says \"on the "
+        "schematic\" for any run that holds a schematic block.",
         "",
         "## Crossings",
         "",
