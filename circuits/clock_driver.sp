@@ -20,8 +20,10 @@ xc5 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc6 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc7 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc8 g body sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* p-well (about 45 x 45 um) to the deep n-well on vin, held at its reverse-biased capacitance
-cpw body pwell_ring 0.3p
+* p-well (about 45 x 45 um) to the deep n-well on vin, held at the kit's pw2dn capacitance
+* (0.57 to 0.84 pF over the corners). The p-well stays within 25 mV of forward bias, where the
+* diode passes under 1 pA, and the kit's diode itself stalls the transient.
+cpw body pwell_ring 0.7p
 cwb body 0 20f
 .ends
 

@@ -146,11 +146,13 @@ are recorded in ``doc/notes/``.
      - Each pump stage has its own deep n-well on its output, and the driver's on vin. The
        p-well to deep n-well junctions are counted in ``body_bias_peak`` and printed as
        ``pwell_above_dnw`` (0.387 V at ff_hot in top). The drawn pump extracts these junctions as
-       linear capacitance only. A scratch start-up run at ff_hot with the kit's pw2dn diode on
-       the driver's p-wells ran about thirteen times slower and reached 0.94 V instead of 1.52 V
-       at 60 us, so the stand-in is not harmless in start-up; this is open and listed under the
-       start-up row.
-     - rows ``pwell_bias`` and ``pwell_bias_startup``; ``body_bias`` and ``body_bias_startup``.
+       linear capacitance only. Short start-up runs (100 us, tt and ff_hot) with the kit's pw2dn
+       diode on every p-well, its series resistance set to zero in a scratch copy because the
+       kit's value stalls the transient, stayed within 2.7 mV of linear stand-ins of the kit's
+       capacitance; the highest junction reached 0.556 V at ff_hot for about 40 ns. The driver's
+       stand-in went from 0.3 to 0.7 pF (doc/notes/well-diode-models.md).
+     - rows ``pwell_bias`` and ``pwell_bias_startup``; ``body_bias`` and ``body_bias_startup``;
+       recorded runs.
    * - D4
      - Comparator stuck low at tt: the window lands at code 14 and the output rows pass on a
        circuit that failed.

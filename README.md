@@ -41,13 +41,13 @@ The figures below come from one `.ci/run` on a clean clone of commit 9504783 wit
 | sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
 | pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
 
-The driver rows at tt come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` command logs of that run. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero also misses at tt. The settled output falls from code 13 to code 14 at every corner, although code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, from the schematic pump before the layout key was set.
+The driver rows at tt come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` command logs of that run. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero also misses at tt. The settled output falls from code 13 to code 14 at every corner, although code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump.
 
 ## Using it
 
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
-- `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 13 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
+- `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 14 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
 - `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
 - `make layout-plot` redraws `doc/pump_layout.png` from the GDS.
@@ -100,16 +100,16 @@ A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus th
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
-| top_fixed | deck | whole circuit, manual code 8, 500 us | about 2 min |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms | about 13 min |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 5 min |
+| top_fixed | deck | whole circuit, manual code 8, 500 us | about 2.2 min |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms | about 14 min at tt and ff_hot, 27 min at ss_cold and at the 0.30 V stretch point |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 7 to 9 min |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
 | sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
-| pump_driver | deck | pump and driver at one code, phase duty, levels, overlap and supply current, 40 us and 40 pump periods | 0.5 to 1 min a code |
-| code_step | deck | settled output at codes 13 and 14, 150 us each | about 1 min |
+| pump_driver | deck | pump and driver at one code, phase duty, levels, overlap and supply current, 40 us and 40 pump periods | 0.3 to 1.2 min a code |
+| code_step | deck | settled output at codes 13 and 14, 150 us each | about 0.8 min |
 | pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
-These are CPU times of single runs on this machine, recorded as a benchmark, not tested; with the extracted pump, `top` took about 22 minutes at tt and ff_hot and 42 minutes at ss_cold and at the 0.30 V stretch point, where the pump stalls, and `startup` about 12 minutes a corner. A whole `.ci/run` took 45 minutes on 8 cores and 209 CPU minutes, over the 150 CPU minutes that keep it within two hours on a 2-core machine; this is listed in `signoff/pending`. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are CPU times of single runs on this machine, from the wall time of each run inside a whole `.ci/run` on 8 cores (commit 72550dd), recorded as a benchmark, not tested. That `.ci/run` took 30 minutes and 124 CPU minutes in all, within the 150 CPU minutes that keep it under two hours on a 2-core machine. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
