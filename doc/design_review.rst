@@ -125,7 +125,7 @@ are recorded in ``doc/notes/``.
      - high
      - New driver: a wide gate-driven stage whose PMOS has its n-well on the 1.8 V clock, then one
        DTMOS stage per phase with a header gated by the other phase. Not closed at ss_cold: the
-       duty cycle is 45.5 % at code 8 but 31.8 % at code 14, and no code passes the trip. Three
+       duty cycle is 43.8 % at code 8 and 23.7 % at code 14, and no code passes the trip. Three
        attempts and the device analysis are in the notes; rows open in signoff/pending.
      - ``pump_driver`` rows ``driver_duty_low``, ``driver_high_level`` at codes 0, 8, 14, 15 and
        every corner; ``top`` at ss_cold.

@@ -1,6 +1,8 @@
 // Start-up calibration of the aegboost pump code, and the pump clock divider.
 
-`timescale 1ns / 1ps
+// A 1 ns precision lets ngspice's co-simulation shim accept the sub-nanosecond step-backs of the
+// analog solver after a reference edge, which it reports as time reversal at 1 ps.
+`timescale 1ns / 1ns
 
 module aegboost_ctrl (
     input  logic       clk_ref,
