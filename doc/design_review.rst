@@ -188,6 +188,11 @@ are recorded in ``doc/notes/``.
        cal_done rose at 2.403 ms in both, vout_mean 1.3074 and 1.3075 V, efficiency 63.79 % in
        both, ripple 11.88 and 11.89 mV, about 24 and 36 CPU minutes. Only tt was rerun, and
        ss_cold and ff_hot still run at the default tolerance.
+       The decision at code 1 is marginal all the same: clean-clone CI runs at tt chose code 1
+       (commits 72550dd and a8093ac) and code 2 (commit 9d2f68c, whose logic had a 1 ps instead
+       of a 1 ns time precision, with the circuit of a8093ac). Both codes meet every row, so the
+       spread moves the figures (1.307 against 1.339 V) and not a verdict. Open: a strobe decision
+       that rests on more margin needs the sense path of the next piece of work.
      - recorded run (this row).
    * - D8
      - The strobe samples vout at an arbitrary point of its ripple, after 6 mV of droop.

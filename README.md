@@ -19,20 +19,20 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 9d2f68c with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only, fingers merged); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Rows not met, and parts not built, are listed in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit a8093ac with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only, fingers merged); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Rows not met, and parts not built, are listed in `signoff/pending`.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| code chosen by the search, output started at 1.30 V | 2 | none passes (no_pass) | 0 | |
-| vout_mean at the chosen code | 1.339 V | no figure | 1.560 V | at least 1.20 V |
-| efficiency at the chosen code | 64.1 % | no figure | 36.1 % | at least 30 %, stretch 45 % at tt |
-| ripple at the chosen code | 10.5 mV | no figure | 24.1 mV | at most 80 mV |
-| reset to cal_done | 2.41 ms | | 2.40 ms | |
-| input current through the driver, and beyond (N+1) I_L | 5.42 uA, 1.42 uA | no figure | 10.23 uA, 6.23 uA | |
+| code chosen by the search, output started at 1.30 V | 1 (2 in the run of 9d2f68c, see below) | none passes (no_pass) | 0 | |
+| vout_mean at the chosen code | 1.307 V | no figure | 1.560 V | at least 1.20 V |
+| efficiency at the chosen code | 63.5 % | no figure | 36.1 % | at least 30 %, stretch 45 % at tt |
+| ripple at the chosen code | 11.9 mV | no figure | 24.1 mV | at most 80 mV |
+| reset to cal_done | 2.40 ms | | 2.40 ms | |
+| input current through the driver, and beyond (N+1) I_L | 5.32 uA, 1.33 uA | no figure | 10.23 uA, 6.23 uA | |
 | peak forward body bias at the chosen code | 0.528 V | 0.620 V, output collapsed (not judged) | 0.550 V | under 0.6 V |
 | p-well above its deep n-well, chosen code | 0.184 V | 0.620 V, output collapsed (not judged) | 0.375 V | under 0.6 V |
-| start-up from zero at code 15 | 0.55 ms (0.804 V at the end) | no start (0.6 mV at the end, scratch rerun) | 0.047 ms | at most 0.5 ms |
-| peak forward body bias, start-up | 0.420 V | scratch rerun only | 0.555 V | under 0.6 V |
+| start-up from zero at code 15 | 0.55 ms (0.804 V at the end) | no start (0.6 mV at the end) | 0.047 ms | at most 0.5 ms |
+| peak forward body bias, start-up | 0.420 V | 0.444 V | 0.555 V | under 0.6 V |
 | output at code 8, manual mode (top_fixed) | 1.482 V, 60.0 % | | | at least 1.20 V |
 | settled output, code 14 minus code 13 (code_step) | -32.9 mV | -108.5 mV | -5.2 mV | rising |
 | driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.6 / 49.1 / 45.8 / 40.7 % | 46.9 / 43.8 / 23.7 / 0 % | 49.2 to 50.0 % at every code | 45 to 55 % |
@@ -41,7 +41,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 9d2f68c wit
 | sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
 | pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
 
-The driver rows come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` logs of that run. In that run the ss_cold start-up stopped on the co-simulation shim's time-reversal error (sub-nanosecond step-backs of the analog solver after a reference edge, reported at the logic's 1 ps precision), so its figures were not judged; the logic now has a 1 ns precision, and a scratch rerun of that deck with it gave no such error and the same output, while top_fixed at tt gave figures identical to the digit. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). Code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump. The resolving-tolerance run (D7) and the mismatch run of pump and driver are recorded in `doc/design_review.rst`.
+The driver rows come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` logs of that run. The chosen code at tt is marginal between 1 and 2: the run of commit 9d2f68c, whose only difference in the circuit is none and in the logic a 1 ps instead of a 1 ns time precision, chose code 2 (1.339 V, 64.1 %, 10.5 mV), and the run of 72550dd, with the driver's p-well at 0.3 pF, chose code 1. Both codes meet every row; the margin is recorded under D7 in `doc/design_review.rst`. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). Code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump. The resolving-tolerance run (D7) and the mismatch run of pump and driver are recorded in `doc/design_review.rst`.
 
 ## Using it
 
