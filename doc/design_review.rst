@@ -191,8 +191,8 @@ are recorded in ``doc/notes/``.
        The decision at code 1 is marginal all the same: clean-clone CI runs at tt chose code 1
        (commits 72550dd and a8093ac) and code 2 (commit 9d2f68c, whose logic had a 1 ps instead
        of a 1 ns time precision, with the circuit of a8093ac). Both codes meet every row, so the
-       spread moves the figures (1.307 against 1.339 V) and not a verdict. Open: a strobe decision
-       that rests on more margin needs the sense path of the next piece of work.
+       spread moves the figures (1.307 against 1.339 V) and not a verdict. Open: no change to
+       the sense path was made to widen the margin.
      - recorded run (this row).
    * - D8
      - The strobe samples vout at an arbitrary point of its ripple, after 6 mV of droop.

@@ -41,7 +41,7 @@ The figures below come from one `.ci/run` on a clean clone of commit a8093ac wit
 | sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
 | pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
 
-The driver rows come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` logs of that run. The chosen code at tt is marginal between 1 and 2: the run of commit 9d2f68c, whose only difference in the circuit is none and in the logic a 1 ps instead of a 1 ns time precision, chose code 2 (1.339 V, 64.1 %, 10.5 mV), and the run of 72550dd, with the driver's p-well at 0.3 pF, chose code 1. Both codes meet every row; the margin is recorded under D7 in `doc/design_review.rst`. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). Code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump. The resolving-tolerance run (D7) and the mismatch run of pump and driver are recorded in `doc/design_review.rst`.
+The driver rows come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` logs of that run. The chosen code at tt is marginal between 1 and 2: the run of commit 9d2f68c, with the same circuit and the logic at a 1 ps instead of a 1 ns time precision, chose code 2 (1.339 V, 64.1 %, 10.5 mV), and the run of 72550dd, with the driver's p-well at 0.3 pF, chose code 1. Both codes meet every row; the margin is recorded under D7 in `doc/design_review.rst`. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). Code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump. The resolving-tolerance run (D7) and the mismatch run of pump and driver are recorded in `doc/design_review.rst`.
 
 ## Using it
 
