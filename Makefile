@@ -7,7 +7,7 @@ CONFIG := signoff/aegboost.toml
 # nothing depends on what the machine or HOME already holds.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps rtl tables layout layout-plot extracted test signoff top crossings check clean
+.PHONY: all deps rtl tables layout layout-plot extracted test signoff top flow curves plots crossings check clean
 
 all: rtl
 
@@ -19,11 +19,16 @@ $(VENV)/ready: requirements.txt
 	touch $@
 
 # LOGIC
-rtl: $(BUILD)/rtl/aegboost_ctrl.vvp
+rtl: $(BUILD)/rtl/aegboost_ctrl.vvp $(BUILD)/rtl/pump_model_tb.vvp
 
 $(BUILD)/rtl/aegboost_ctrl.vvp: rtl/aegboost_ctrl.sv
 	mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -s aegboost_ctrl -o $@ $<
+
+# The model bench compiles its own copy; this one shows a slip in the model early.
+$(BUILD)/rtl/pump_model_tb.vvp: rtl/pump_model_tb.sv rtl/pump_model.sv rtl/aegboost_ctrl.sv
+	mkdir -p $(BUILD)/rtl
+	iverilog -g2012 -s pump_model_tb -o $@ $^
 
 # PUMP LAYOUT
 layout: $(BUILD)/layout/pump.gds
@@ -50,7 +55,7 @@ tables: deps
 # run, because the stretch row's 0.30 V point would double the time. signoff sim exits non-zero
 # while any row cannot be judged, so the job fails only when the run wrote no figures.
 top: deps rtl extracted
-	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V, 3.3 ms), about 14 CPU minutes"
+	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V, 3.3 ms, and the model fitted beside it for code_agreement), about 16 CPU minutes"
 	@out=$(BUILD)/signoff/top; status=0; \
 	signoff sim $(CONFIG) top --corner tt --at vin=0.35 --out $$out || status=$$?; \
 	if ! awk -F, 'NR > 1 && $$3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { found = 1 } END { exit !found }' \
@@ -63,6 +68,34 @@ top: deps rtl extracted
 	if [ $$status -ne 0 ]; then \
 	  echo "make top: the run completed; signoff sim exit $$status stands for the rows missed or not judged above"; \
 	fi
+
+# STOCK FLOW OF THE START-UP LOGIC
+flow: deps
+	@echo "make flow: ORFS from RTL to GDS for aegboost_ctrl on one core, about 3 CPU minutes"
+	signoff sim $(CONFIG) flow --out $(BUILD)/signoff/flow
+
+# DATASHEET CURVES
+# The model bench at each corner, then every code's settled output at 1 uA on transistors and in
+# the model fitted there. The corners run side by side, one ngspice thread each. signoff sim's exit
+# is not the verdict here, because it also counts the model rows that were missed: aegboost.curves
+# fails when the bench wrote no model, and then leaves a record of the failure in doc/curves.
+CURVE_CORNERS := tt ss_cold ff_hot
+source_tt := 0.35
+source_ss_cold := 0.35
+source_ff_hot := 0.45
+
+curves: deps extracted
+	@echo "make curves: model bench and 16 transistor runs at tt, ss_cold and ff_hot, three processes side by side, about 15 CPU minutes"
+	$(MAKE) -k -j3 $(CURVE_CORNERS:%=curves-%)
+
+curves-%:
+	rm -rf $(BUILD)/signoff/curves_$* $(BUILD)/curves/$*
+	signoff sim $(CONFIG) model --corner $* --out $(BUILD)/signoff/curves_$* || echo "make curves: signoff sim exit $$? at $*"
+	python3 -m aegboost.curves --run $(BUILD)/signoff/curves_$* --corner $* --source $(source_$*) --out doc/curves/$*.csv
+
+# Add TOP=<a top run's top.txt> to draw the calibration from transistors.
+plots: deps
+	python3 -m aegboost.plots $(if $(TOP),--top $(TOP))
 
 # CORNER CROSSINGS
 # Each block's short benches at the crossings of the specification's ranges, one run at a time on

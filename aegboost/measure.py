@@ -1,4 +1,5 @@
 import math
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -136,3 +137,12 @@ def ripple_pp(time, v, start, stop):
 
 def mean(time, v, start, stop):
     return _integral(time, v, start, stop) / (stop - start)
+
+
+# FIGURES
+
+def show(figures):
+    """Prints figures as `name = value`, the form that signoff reads from a command bench."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    sys.stdout.flush()

@@ -9,11 +9,13 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 
-from aegboost import body_bias, measure
+from aegboost import body_bias, cells, fit, measure
+from aegboost import model as model_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 STAGES = 4
@@ -39,19 +41,6 @@ def output_tau(code):
     return STAGES * C_OUT / (2 * pump_hz(code) * C_FLY)
 
 
-def kit_cells(names):
-    """The transistor netlists of the kit's standard cells that the harness instantiates."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    text = library.read_text()
-    found = []
-    for name in names:
-        match = re.search(rf"(?ims)^\.subckt {name}\s.*?^\.ends\b", text)
-        if not match:
-            raise SystemExit(f"top: {library} has no {name}")
-        found.append(match[0])
-    return "\n".join(found) + "\n"
-
-
 def deck(folder, corner):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
@@ -67,7 +56,7 @@ def deck(folder, corner):
     if '"./control.vvp"' not in harness:
         raise SystemExit("top: benches/control_logic.sp no longer names $ROOT/build/rtl/aegboost_ctrl.vvp")
     (folder / "control_logic.sp").write_text(harness)
-    (folder / "standard_cells.sp").write_text(kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", harness)))))
+    (folder / "standard_cells.sp").write_text(cells.kit_cells(sorted(set(re.findall(r"sky130_fd_sc_hd__\w+", harness)))))
 
     return f"""whole circuit, logic searching from 1.30 V at corner {corner}
 .include {header}
@@ -122,19 +111,32 @@ def calibration_faults(finished, no_pass, t_done, start, code):
     return faults
 
 
-def show(figures):
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
-    sys.stdout.flush()
+def model_choice(folder, source):
+    """The code that the model, fitted here at this corner, chooses from an output started at the trip level."""
+    folder.mkdir(exist_ok=True)
+    fitted, *_ = fit.fit_corner(folder, source)
+    image = model_bench.compile_logic(folder)
+    return model_bench.calibrate(folder, image, fitted, "from_trip_level", source, v_start=1.30)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     supply = float(os.environ["SIGNOFF_VDD"])
+    source = float(os.environ["SIGNOFF_VIN"])
     (folder / "top.sp").write_text(deck(folder, corner))
-    with open(folder / "ngspice.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+    # The model's fit runs beside the whole circuit, as one more ngspice process at a time.
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        model_run = pool.submit(model_choice, folder / "model", source)
+        with open(folder / "ngspice.log", "w") as log:
+            done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            model_result = model_run.result()
+        except (fit.FitError, model_bench.BenchError, measure.MeasureError) as error:
+            # The whole circuit's figures stand without the model; only code_agreement is lost.
+            print(f"# no code_agreement, because the model failed: {error}")
+            model_result = None
     text = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^Error", text):
         print(text[-3000:], file=sys.stderr)
@@ -159,6 +161,10 @@ def main():
     body_peak, well_peak = body_bias.peaks(data, start=1e-6)
 
     calibration = {"chosen_code": code, "cal_done": int(finished), "no_pass": int(no_pass)}
+    if model_result is not None:
+        # A search that ends in no code counts as code 16 on either side.
+        model_code = model_result.code if model_result.done else 16
+        calibration |= {"model_code": model_code, "code_agreement": (code if finished else 16) - model_code}
     if finished:
         calibration["t_cal_done_ms"] = t_done * 1e3
     calibration |= {"body_bias_peak": body_peak, "pwell_above_dnw": well_peak, "window_start_ms": start * 1e3}
@@ -166,7 +172,7 @@ def main():
     # A failed calibration prints why and no output figure, so a dead or unsettled output passes no row.
     faults = calibration_faults(finished, no_pass, t_done, start, code)
     if faults:
-        show(calibration)
+        measure.show(calibration)
         raise SystemExit("top: no output figures, because " + "; ".join(faults))
 
     # MEASUREMENT
@@ -181,7 +187,7 @@ def main():
     input_driver = measure.mean(time, i_driver, start, stop)
     ideal = (STAGES + 1) * LOAD
 
-    show({
+    measure.show({
         "vout_mean": vout_mean,
         "efficiency": efficiency,
         "ripple_pp": ripple * 1e3,
@@ -198,5 +204,5 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except measure.MeasureError as error:
+    except (measure.MeasureError, cells.CellError, fit.FitError, model_bench.BenchError) as error:
         raise SystemExit(f"top: {error}")

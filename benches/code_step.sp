@@ -3,6 +3,7 @@ settled output at codes 13 and 14: the search needs it to rise up to code 14
 .include ../circuits/pump.sp
 .include ../circuits/clock_driver.sp
 .param code = 13
+.param load = 1u
 .include pump_driver.inc
 
 .save v(vout)

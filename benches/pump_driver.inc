@@ -1,7 +1,7 @@
 * PUMP AND DRIVER AT A FIXED CODE
-* Shared by the pump_driver and code_step decks, which set the parameter code. The 1.8 V pump
-* clocks come from bench pulses through the logic's own output buffers, the input through its
-* 2 kOhm source, and the driver's supply through a 0 V meter.
+* Shared by the pump_driver and code_step decks and the model's fit runs, which set the parameters
+* code and load. The 1.8 V pump clocks come from bench pulses through the logic's own output
+* buffers, the input through its 2 kOhm source, and the driver's supply through a 0 V meter.
 
 vrail vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
@@ -19,8 +19,8 @@ vphase1_meter phi1 pump_phi1 0
 vphase2_meter phi2 pump_phi2 0
 xpump vin vout pump_phi1 pump_phi2 0 pump
 
-* the microcontroller's 1 uA, fading below about 0.2 V
-bload vout 0 i=1u*tanh(max(v(vout), 0)/0.1)
+* the microcontroller's load, fading below about 0.2 V
+bload vout 0 i={load}*tanh(max(v(vout), 0)/0.1)
 
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xpump.n3)=1.06 v(xpump.n2)=0.83 v(xpump.n1)=0.59

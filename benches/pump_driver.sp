@@ -2,6 +2,7 @@ pump and clock driver at a fixed code: phase shape, levels, overlap and supply c
 
 .include ../circuits/pump.sp
 .include ../circuits/clock_driver.sp
+.param load = 1u
 .include pump_driver.inc
 .csparam pump_code = {code}
 

@@ -68,8 +68,13 @@ the schematic unless a row says otherwise.
      - A model fitted at code 8 alone misses the input current that grows with frequency and any
        constant loss.
      - high
-     - Waits for the model, which is not built yet.
-     - rows ``model_lowest``, ``model_highest`` and ``model_chosen``, listed as open.
+     - The model is fitted at two codes (2 and 14) and two loads (0.5 and 0.9 uA), so that
+       R_on, I_x and alpha separate, and its input current at the same points gives I_0 and k_f.
+       Codes 0 and 15 and the chosen code are compared at 1 uA, never a fitted point. Met at tt
+       and ff_hot with little room at code 15 (doc/notes/model-high-code.md); no figure at
+       ss_cold, where the pump does not settle at the fit loads.
+     - ``model`` bench; rows ``model_lowest``, ``model_highest`` and ``model_chosen``; planted
+       fault ``driver_header_narrow``.
    * - R9
      - CI time: the plan's lines add up to 61 CPU minutes, not 55.
      - low
@@ -89,9 +94,11 @@ the schematic unless a row says otherwise.
        search ends four steps too high, or at code 15 with no calibration after the input.
      - high
      - The logic first checks code 14 and repeats that check, with no_pass asserted, until it
-       passes; the search then starts at code 7. The model bench with delayed inputs waits for the
-       model.
-     - directed Icarus cases ``late_400us`` and ``late_2500us``.
+       passes; the search then starts at code 7. The model bench runs the input arriving 0.1, 0.4,
+       1, 1.5, 2 and 2.5 ms after reset, with the start-up delay and time constant fitted at this
+       corner, and its worst calibration time is the ``calibration_time`` figure.
+     - directed Icarus cases ``late_400us`` and ``late_2500us``; the ``logic`` bench's late
+       cases; ``model`` bench, row ``calibration_time``.
    * - C3
      - The output falls from code 14 to code 15, so the no_pass fallback gives less voltage for
        more power.
@@ -231,13 +238,88 @@ are recorded in ``doc/notes/``.
      - high
      - Up to three short rechecks of code 14 before code 15 is tried; worst calibration time for
        a first pass between 478 and 700 us is 2.674 ms (scratch Icarus sweep). The model's
-       start-up delay waits for the model.
-     - directed Icarus cases ``recheck_pass`` and ``slow_start_700us``.
+       start from zero is fitted to a transistor run at code 14 at each corner and compared with
+       it (project row ``model_start``). It reaches the trip later than the transistors (by 17 %
+       at tt), so its calibration times err long. At ss_cold the transistors do not start and the
+       model bench fails, so the case stays open there.
+     - directed Icarus cases ``recheck_pass`` and ``slow_start_700us``; ``logic`` bench slow
+       starts; ``model`` bench, rows ``calibration_time`` and ``model_start``.
    * - P5
      - The plan counted the junction table twice.
      - medium
      - Recomputed from the new circuit by terminal at ff_hot (doc/notes/driver-body-resistor.md).
      - reading.
+
+Review of the model, logic bench and flow
+-----------------------------------------
+
+The model bench, the logic bench and the logic's flow were built last, and their first runs were
+read the same way (M1 to M7). Figures are from the model bench's own transistor runs, with the
+extracted pump, unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - M1
+     - The planned fit load of 2 uA at code 2: the output runs down to 0.08 V at tt, and at
+       1.25 uA it drifts towards 1.0 V over 3 ms, so a fit through it has no meaning.
+     - high
+     - Fit loads 0.5 and 0.9 uA, on the linear part of the load line and never the 1 uA of a
+       compared point (doc/notes/pump-load-knee.md). The knee itself was not analysed further.
+     - ``model`` bench, its fit error and extrapolation figures.
+   * - M2
+     - Near 1 uA at the low codes the output settles over milliseconds, so a run of a few output
+       time constants reads high (code 0: 1.278 V at 550 us, 1.268 V at 3 ms).
+     - high
+     - Every fit and comparison run lasts 600 us and takes the geometric extrapolation of its last
+       three 100 us windows. A fit run that approaches no level fails the bench. A compared run
+       that approaches none keeps its last window's mean and says so. The pump_driver and
+       code_step benches still read their figures 115 to 400 us and 150 us after a start at
+       1.30 V, so their output figures are not settled values.
+     - ``tests/test_fit.py``; ``model`` bench.
+   * - M3
+     - The model fitted at codes 2 and 13 put code 15 84 mV high at tt.
+     - high
+     - Codes 2 and 14, and I_x held at zero or above. Met with little room at tt and ff_hot
+       (doc/notes/model-high-code.md). The remaining error looks like a switch resistance that
+       grows with frequency, which the model's equation has no term for.
+     - row ``model_highest``; planted fault ``driver_header_narrow``.
+   * - M4
+     - The rise from zero is not an exponential (fit error 60 to 65 mV at tt), so the model's
+       time to the trip differs from the transistors'.
+     - medium
+     - The model reaches the trip 17 % late at tt and 6 % late at ff_hot. The project row
+       ``model_start`` allows 30 % late and 10 % early, because a late model overstates
+       ``calibration_time`` and an early one would understate it.
+     - row ``model_start``.
+   * - M5
+     - At a 0.30 V input no code's settled output reaches the trip in the model at tt, so that
+       calibration never ends.
+     - medium
+     - The case has no calibration time, and ``t_done`` is the worst over the other cases; the
+       logic must hold no_pass high there, which ``code_error`` judges (a search that ends in no
+       code counts as code 16 on both sides). The bench prints how many cases had no passing
+       code.
+     - ``model`` bench, ``cases_without_pass``; row ``calibration_code``.
+   * - M6
+     - code_manual is synchronised bit by bit, so a change in manual mode can show an
+       intermediate code for one reference cycle and load one pump half period from it.
+     - low
+     - Not mended. code_manual is a static setting. The effect of one such half period on the
+       output was not simulated.
+     - reading.
+   * - M7
+     - The flow times the logic with the spef of one nominal RC rule set, not corner RC.
+     - low
+     - Accepted: the setup slack is 155 ns of a 312.5 ns period, and the hold slack is 0.13 ns
+       at the fast corner after the flow's hold repair.
+     - ``flow`` bench, rows ``flow_setup_slack`` and ``flow_hold_slack``.
 
 Mismatch: ``pump_driver`` was run at tt, code 8, with the kit's mismatch switched on
 (MC_MM_SWITCH=1) for seeds 1 to 10, the way signoff draws the trip row's samples, and once

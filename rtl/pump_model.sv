@@ -1,0 +1,165 @@
+// Real-number model of the aegboost pump, clock driver, sense divider and comparator.
+
+`timescale 1ns / 1ns
+
+module pump_model (
+    input  logic       clk_ref,
+    input  logic [3:0] code,
+    input  logic       sense_en_n,
+    input  logic       cmp_clk,
+    input  real        v_source,   // harvester open-circuit voltage, zero until the input arrives
+    input  real        i_load,
+    output real        vout,
+    output real        vin,
+    output logic       cmp_out
+);
+
+  // DESIGN VALUES
+  localparam int  STAGES = 4;
+  localparam real F_REF = 3.2e6;
+  localparam real C_FLY = 50e-12;
+  localparam real C_OUT = 200e-12;
+  localparam real R_SOURCE = 2e3;
+  localparam real SETTLED_BAND = 0.05;  // end of the start-up, as a share of the settled output
+
+  // FITTED AT EACH CORNER
+  // Defaults are placeholders of the right size; every run passes the fitted set as plusargs.
+  real alpha = 0.95;        // stage gain on the phase swing
+  real r_on = 5e3;          // switch resistance of one transfer, ohm
+  real i_x = 50e-9;         // stage loss, leakage and junction current, A
+  real i_0 = 1e-6;          // driver and pump input current at zero frequency, A
+  real k_f = 10e-12;        // driver input current per hertz of pump clock, A/Hz
+  real t_delay = 50e-6;     // input applied to the first rise of the output, s
+  real tau_start = 200e-6;  // time constant of the rise from zero at code 14, s
+  real v_trip = 1.30;       // comparator trip referred to the output, V
+  real r_divider = 10e6;    // sense divider, top to ground, ohm
+  real v_start = -1.0;      // output at time zero, started and following the code; negative for zero
+
+  initial begin
+    void'($value$plusargs("alpha=%f", alpha));
+    void'($value$plusargs("r_on=%f", r_on));
+    void'($value$plusargs("i_x=%f", i_x));
+    void'($value$plusargs("i_0=%f", i_0));
+    void'($value$plusargs("k_f=%f", k_f));
+    void'($value$plusargs("t_delay=%f", t_delay));
+    void'($value$plusargs("tau_start=%f", tau_start));
+    void'($value$plusargs("v_trip=%f", v_trip));
+    void'($value$plusargs("r_divider=%f", r_divider));
+    void'($value$plusargs("v_start=%f", v_start));
+  end
+
+  // EQUATIONS
+  function automatic real coth(input real x);
+    return 1.0 / $tanh(x);
+  endfunction
+
+  function automatic real pump_hz(input logic [3:0] setting);
+    return F_REF / (2.0 * (16 - setting));
+  endfunction
+
+  // half the equivalent resistance of a flying capacitor, incomplete transfer included
+  function automatic real r_eq_half(input logic [3:0] setting);
+    real f;
+    f = pump_hz(setting);
+    return coth(1.0 / (4.0 * f * r_on * C_FLY)) / (2.0 * f * C_FLY);
+  endfunction
+
+  function automatic real input_level(input real source, input logic [3:0] setting, input real load);
+    real i_in;
+    if (source <= 0.0) return 0.0;
+    i_in = (STAGES + 1) * load + i_0 + k_f * pump_hz(setting);
+    return (source - R_SOURCE * i_in > 0.0) ? source - R_SOURCE * i_in : 0.0;
+  endfunction
+
+  function automatic real settled(input real source, input logic [3:0] setting, input real load);
+    real v_in;
+    real v_out;
+    v_in = input_level(source, setting, load);
+    if (v_in <= 0.0) return 0.0;
+    v_out = v_in + STAGES * (alpha * v_in - (load + i_x) * (r_on + r_eq_half(setting)));
+    return (v_out > 0.0) ? v_out : 0.0;
+  endfunction
+
+  // the pump's own output time constant, N C_out (R_on + R_eq/2)
+  function automatic real pump_tau(input logic [3:0] setting);
+    return STAGES * C_OUT * (r_on + r_eq_half(setting));
+  endfunction
+
+  // The strobe comes at the end of a pump half period, where the output is lowest.
+  function automatic real ripple_half(input logic [3:0] setting, input real load);
+    return load / (4.0 * pump_hz(setting) * C_OUT);
+  endfunction
+
+  // OUTPUT
+  // The output rests at zero until t_delay after the input arrives, rises with tau_start until it
+  // first comes within SETTLED_BAND of its settled value, and then follows each code with the pump's
+  // own time constant.
+  real  t_input;       // input arrival, s; negative while the input is absent
+  real  t_last;
+  logic rising;
+  logic started;
+  real  load_now;
+  real  target;
+  real  tau;
+  real  dt;
+
+  initial begin
+    vout    = 0.0;
+    vin     = 0.0;
+    cmp_out = 1'b0;
+    t_input = -1.0;
+    t_last  = 0.0;
+    rising  = 1'b0;
+    started = 1'b0;
+    #0;
+    if (v_start >= 0.0) begin
+      vout    = v_start;
+      t_input = 0.0;
+      rising  = 1'b1;
+      started = 1'b1;
+    end
+  end
+
+  always @(posedge clk_ref) begin
+    dt = $realtime * 1e-9 - t_last;
+    t_last = $realtime * 1e-9;
+
+    if (v_source > 0.0 && t_input < 0.0) t_input = t_last;
+    if (v_source <= 0.0) begin
+      t_input = -1.0;
+      rising  = 1'b0;
+      started = 1'b0;
+    end
+
+    // Before the logic's reset has reached the code, the output holds.
+    if ((^{code, sense_en_n}) !== 1'bx) begin
+      load_now = i_load + (sense_en_n ? 0.0 : vout / r_divider);
+      vin = input_level(v_source, code, load_now);
+      target = settled(v_source, code, load_now);
+
+      if (t_input >= 0.0 && t_last - t_input >= t_delay) rising = 1'b1;
+      if (!rising) target = 0.0;
+      tau = started ? pump_tau(code) : tau_start;
+
+      vout = vout + (target - vout) * (1.0 - $exp(-dt / tau));
+      if (rising && vout >= (1.0 - SETTLED_BAND) * target) started = 1'b1;
+    end
+  end
+
+  // COMPARATOR
+  // The divider's tap rests at ground while sense_en_n is high, so the comparator reads low then.
+  always @(posedge cmp_clk)
+    cmp_out <= !sense_en_n && (vout - ripple_half(code, load_now) > v_trip);
+
+  // SETTLED TABLE
+  // One line a code at the given load, for the bench that compares the model with transistors.
+  task automatic print_table(input real source, input real load);
+    for (int setting = 0; setting < 16; setting++)
+      $display("model code %0d hz %.6e vin %.6f vout %.6f strobe %.6f tau %.6e", setting,
+               pump_hz(4'(setting)), input_level(source, 4'(setting), load),
+               settled(source, 4'(setting), load),
+               settled(source, 4'(setting), load) - ripple_half(4'(setting), load),
+               pump_tau(4'(setting)));
+  endtask
+
+endmodule
