@@ -78,7 +78,9 @@ the schematic unless a row says otherwise.
    * - R9
      - CI time: the plan's lines add up to 61 CPU minutes, not 55.
      - low
-     - CPU times of each bench are recorded in the README.
+     - CPU times of each bench are recorded in the README. The clean-clone run of 7f99f03, with
+       the model, logic and flow benches and four planted faults, took 30 minutes and 137 CPU
+       minutes.
      - README, benchmark table.
    * - C1
      - Soft start belongs to no block: at 0.45 V and ff_hot from zero the body junction would see
@@ -196,8 +198,9 @@ are recorded in ``doc/notes/``.
        both, ripple 11.88 and 11.89 mV, about 24 and 36 CPU minutes. Only tt was rerun, and
        ss_cold and ff_hot still run at the default tolerance.
        The decision at code 1 is marginal all the same: clean-clone CI runs at tt chose code 1
-       (commits 72550dd and a8093ac) and code 2 (commit 9d2f68c, whose logic had a 1 ps instead
-       of a 1 ns time precision, with the circuit of a8093ac). Both codes meet every row, so the
+       (commits 72550dd, a8093ac and 7f99f03) and code 2 (commit 9d2f68c, whose logic had a 1 ps
+       instead of a 1 ns time precision, with the circuit of a8093ac). The model fitted at tt
+       chooses code 2, which ``code_agreement`` (-1) allows. Both codes meet every row, so the
        spread moves the figures (1.307 against 1.339 V) and not a verdict. Open: no change to
        the sense path was made to widen the margin.
      - recorded run (this row).
@@ -289,7 +292,9 @@ extracted pump, unless a row says otherwise.
      - Codes 2 and 14, and I_x held at zero or above. Met with little room at tt and ff_hot
        (doc/notes/model-high-code.md). The remaining error looks like a switch resistance that
        grows with frequency, which the model's equation has no term for.
-     - row ``model_highest``; planted fault ``driver_header_narrow``.
+     - row ``model_highest``; planted fault ``driver_header_narrow``, which moves the row from
+       +43.8 to +334 mV at tt but stays pending, because the row has no figure at ss_cold
+       without it.
    * - M4
      - The rise from zero is not an exponential (fit error 60 to 65 mV at tt), so the model's
        time to the trip differs from the transistors'.

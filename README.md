@@ -19,37 +19,46 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit a8093ac with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only, fingers merged); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Rows not met, and parts not built, are listed in `signoff/pending`.
+The figures below come from one `.ci/run` on a clean clone of commit 7f99f03 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only, fingers merged); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that run's own transistor runs at each corner. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| code chosen by the search, output started at 1.30 V | 1 (2 in the run of 9d2f68c, see below) | none passes (no_pass) | 0 | |
+| code chosen by the search, output started at 1.30 V | 1 | none passes (no_pass) | 0 | |
+| code the model chooses from 1.30 V (code_agreement) | 2 (-1) | no fit | 0 (0) | within 1 |
 | vout_mean at the chosen code | 1.307 V | no figure | 1.560 V | at least 1.20 V |
 | efficiency at the chosen code | 63.5 % | no figure | 36.1 % | at least 30 %, stretch 45 % at tt |
 | ripple at the chosen code | 11.9 mV | no figure | 24.1 mV | at most 80 mV |
 | reset to cal_done | 2.40 ms | | 2.40 ms | |
-| input current through the driver, and beyond (N+1) I_L | 5.32 uA, 1.33 uA | no figure | 10.23 uA, 6.23 uA | |
+| input current through the driver, and beyond (N+1) I_L | 5.32 uA, 1.33 uA | no figure | 10.22 uA, 6.22 uA | |
 | peak forward body bias at the chosen code | 0.528 V | 0.620 V, output collapsed (not judged) | 0.550 V | under 0.6 V |
 | p-well above its deep n-well, chosen code | 0.184 V | 0.620 V, output collapsed (not judged) | 0.375 V | under 0.6 V |
-| start-up from zero at code 15 | 0.55 ms (0.804 V at the end) | no start (0.6 mV at the end) | 0.047 ms | at most 0.5 ms |
+| start-up from zero at code 15 | 0.55 ms (0.804 V at the end) | no start | 0.047 ms | at most 0.5 ms |
 | peak forward body bias, start-up | 0.420 V | 0.444 V | 0.555 V | under 0.6 V |
-| output at code 8, manual mode (top_fixed) | 1.482 V, 60.0 % | | | at least 1.20 V |
+| output at code 8, manual mode (top_fixed) | 1.482 V | | | at least 1.20 V |
 | settled output, code 14 minus code 13 (code_step) | -32.9 mV | -108.5 mV | -5.2 mV | rising |
 | driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.6 / 49.1 / 45.8 / 40.7 % | 46.9 / 43.8 / 23.7 / 0 % | 49.2 to 50.0 % at every code | 45 to 55 % |
 | driver supply beyond the transfer current, code 0 | | | 4.08 uA | at most 1.5 uA |
 | trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | | | within 45 mV |
 | sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
+| model: worst calibration time, input at reset or up to 2.5 ms late | 2.92 ms | no fit | 2.42 ms | at most 3 ms |
+| model: chosen code minus lowest passing code | 0 | no fit | 0 | within 1 |
+| model minus transistors, settled, codes 0 / 15 / chosen | +2.1 / +43.8 / -16.7 mV | no fit | -45.5 / -39.4 / -45.5 mV | within 50 mV |
+| model minus transistors, time from zero to the trip at code 14 | +16.8 % | no fit | +6.1 % | -10 to +30 % (project row) |
+| logic bench failures, unknown outputs after reset | 0 of 6777 checks, 0 | | | 0, 0 |
+| logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.132 ns | | | 0, at least 0, at least 0 |
 | pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
 
-The driver rows come from the `pump_driver` runs of the same CI run; the other figures are from the `top` and `startup` logs of that run. The chosen code at tt is marginal between 1 and 2: the run of commit 9d2f68c, with the same circuit and the logic at a 1 ps instead of a 1 ns time precision, chose code 2 (1.339 V, 64.1 %, 10.5 mV), and the run of 72550dd, with the driver's p-well at 0.3 pF, chose code 1. Both codes meet every row; the margin is recorded under D7 in `doc/design_review.rst`. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). Code 14 still passes the trip at tt and ff_hot. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump. The resolving-tolerance run (D7) and the mismatch run of pump and driver are recorded in `doc/design_review.rst`.
+The chosen code at tt is marginal between 1 and 2 (D7 in `doc/design_review.rst`): this run and those of 72550dd and a8093ac chose code 1, the run of 9d2f68c code 2, and the model chooses 2. Both codes meet every row. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there; the pump and driver do not settle at the model's fit loads either, so the model bench fails there too. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. For the same reason the planted circuit fault `driver_header_narrow` cannot be counted as caught: signoff needs its row, model_highest, met at every corner without the fault; at tt the fault moves it from +43.8 to +334 mV. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). At the 0.30 V stretch point no code passes (no_pass), in the transistor run and in the model. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump.
 
 ## Using it
 
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
 - `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 14 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
-- `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+- `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml` (which includes the model bench, the logic bench and the logic's flow), and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
+- `make flow` takes the logic through the stock OpenROAD flow on sky130hd and prints its violations and slack (about 3 CPU minutes; CI runs it as the bench `flow`).
+- `make curves` runs the model bench and pump and driver at every code at each corner and writes `doc/curves/` (about 15 CPU minutes, outside CI). `make plots` draws the datasheet's plots from them, with `TOP=` naming a top run's `top.txt` for the calibration record.
 - `make layout-plot` redraws `doc/pump_layout.png` from the GDS.
 
 The project needs the `signoff` command, which judges every row of the specification from the project's benches. Its last line is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means every failure is on the pending list.
@@ -96,20 +105,29 @@ Calibration time from reset, with the output first passing code 14 at a given mo
 
 A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 14 between 478 and 700 us, the worst case is therefore a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.674 ms at worst by running the logic in Icarus with the first pass swept over 478 to 700 us in 0.5 us steps, for every lowest passing code from 0 to 14. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 568 and 700 us would then go through code 15 and end at 3.05 ms. When only code 15 passes, calibration ends at 1.68 ms.
 
+The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode and the code-15 rule, and checks every decision against the model's output at the strobe. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
+
+## Model
+
+`rtl/pump_model.sv` is a real-number model of pump, driver, divider and comparator, and `aegboost/fit.py` fits it at each corner to transistor runs of pump and driver (codes 2 and 14, 0.5 and 0.9 uA), a run from zero at code 14, and the trip deck. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The equations and fitted values are in `doc/datasheet.md`.
+
 ## Benches
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
 | top_fixed | deck | whole circuit, manual code 8, 500 us | about 2.2 min |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms | about 14 min at tt and ff_hot, 27 min at ss_cold and at the 0.30 V stretch point |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms; the model fitted beside it | about 13 min at tt and ff_hot, 24 min at ss_cold and at the 0.30 V stretch point |
 | startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 7 to 9 min |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
 | sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
 | pump_driver | deck | pump and driver at one code, phase duty, levels, overlap and supply current, 40 us and 40 pump periods | 0.3 to 1.2 min a code |
 | code_step | deck | settled output at codes 13 and 14, 150 us each | about 0.8 min |
+| model | command (`aegboost/model.py`) | four fit runs, the trip deck, a run from zero at code 14, eight Icarus calibrations, three comparison runs, each pump and driver run 600 us | about 2.5 min at tt and ff_hot, 11 s at ss_cold, where the fit stops |
+| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 13 s |
+| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 3 min |
 | pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
-These are CPU times of single runs on this machine, from the wall time of each run inside a whole `.ci/run` on 8 cores (commit 72550dd), recorded as a benchmark, not tested. That `.ci/run` took 30 minutes and 124 CPU minutes in all, within the 150 CPU minutes that keep it under two hours on a 2-core machine. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are wall times of single runs inside a whole `.ci/run` on 8 cores (commit 7f99f03 for top, model, logic and flow; 72550dd for the others), recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process. That `.ci/run` took 30 minutes and 137 CPU minutes in all, within the 150 CPU minutes that keep it under two hours on a 2-core machine. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
@@ -117,10 +135,11 @@ These are CPU times of single runs on this machine, from the wall time of each r
 |---|---|
 | circuits/ | one hand-written SPICE subcircuit a block, and the top |
 | benches/ | ngspice decks and the co-simulation harness of the logic |
-| rtl/ | start-up logic |
-| aegboost/ | sizing tables, output and body-bias measurements, the `top` bench driver, the crossing table |
+| rtl/ | start-up logic, the real-number pump model, and their Icarus benches |
+| aegboost/ | sizing tables, output and body-bias measurements, the model fit, the `top`, `model` and `logic` bench drivers, the crossing table, the datasheet's curves, plots and table |
+| flow/ | OpenROAD-flow-scripts configuration of the logic and the `flow` bench's script |
 | layout/ | gdstk script of the pump core and its plot |
 | crossings/ | configuration of the six crossing corners, used by `make crossings` only |
 | signoff/ | sign-off configurations (whole circuit, drawn pump), the copied limits, the pending list |
-| tests/ | pytest, directed logic cases in tests/cases/, planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossing table, the sizing and layout plots |
+| tests/ | pytest, directed logic cases and small report texts in tests/cases/, planted faults in tests/faults/ |
+| doc/ | datasheet and its plots and curves, design review, design notes, crossing table, the sizing and layout plots |
