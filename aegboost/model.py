@@ -185,7 +185,7 @@ def main():
                   f"its last window stands for it")
         compared[code] = (predicted - run.vout) * 1e3
         measure.show({f"vout_transistor_{code}": run.vout, f"vout_model_{code}": predicted,
-              f"extrapolation_{code}_mv": run.extrapolation * 1e3})
+                      f"extrapolation_{code}_mv": run.extrapolation * 1e3})
     figures = {"error_lowest": compared[0], "error_highest": compared[15]}
     if reset.done:
         figures["error_chosen"] = compared[reset.code]

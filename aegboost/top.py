@@ -16,13 +16,10 @@ import numpy as np
 
 from aegboost import body_bias, cells, fit, measure
 from aegboost import model as model_bench
+from aegboost.fit import C_FLY, C_OUT, STAGES
 
 ROOT = Path(__file__).resolve().parent.parent
-STAGES = 4
 LOAD = 1e-6
-C_OUT = 200e-12
-C_FLY = 50e-12
-REFERENCE_HZ = 3.2e6
 SETTLING_TAUS = 5
 STOP = 3.3e-3                 # calibration (2.4 ms on the normal path), settling and measurement
 MEASURE_SECONDS = 150e-6      # whole pump periods within the last 150 us
@@ -33,7 +30,7 @@ VECTORS = ["i(vharvester)", "i(vdriver_meter)", "v(code3)", "v(code2)", "v(code1
 def pump_hz(code):
     if not 0 <= code <= 15 or int(code) != code:
         raise measure.MeasureError(f"pump code {code} is not one of 0 to 15")
-    return REFERENCE_HZ / (2 * (16 - code))
+    return fit.pump_hz(code)
 
 
 def output_tau(code):
