@@ -7,7 +7,7 @@ CONFIG := signoff/aegboost.toml
 # nothing depends on what the machine or HOME already holds.
 export PATH := $(abspath $(VENV))/bin:$(PATH)
 
-.PHONY: all deps rtl tables layout layout-plot extracted test signoff top flow curves plots crossings check clean
+.PHONY: all deps rtl tables layout layout-plot extracted test signoff top flow curves plots crossings sweep check clean
 
 all: rtl
 
@@ -104,6 +104,16 @@ plots: deps
 crossings:
 	@echo "make crossings: 30 short bench runs at six crossing corners, one after another, about 16 CPU minutes"
 	python3 -m aegboost.crossings --config crossings/aegboost_crossings.toml --out $(BUILD)/signoff/crossings --doc doc/crossings.md
+
+# PUMP SIZING SWEEP
+# The pump's PMOS switch width, flying capacitance and phase source resistance, from bench phases and
+# with the clock driver, at ss_cold codes 8, 11 and 14 and ff_hot code 0, each run until its output has
+# settled; at most three ngspice runs side by side, outside CI. PART=phases or PART=driver runs one part
+# and rewrites doc/sweep.md with the other part's last record. The script writes doc/sweep.md even when
+# a run fails, and then exits non-zero.
+sweep: deps
+	@echo "make sweep: pump sizing sweep, part $(or $(PART),both), three runs side by side, about 25 CPU minutes for both parts"
+	python3 -m aegboost.sweep run --part $(or $(PART),both) --jobs 3
 
 # TESTS AND SIGN-OFF
 test: deps rtl

@@ -16,9 +16,17 @@ from aegboost import measure
 PUMP = "xdut.xpump"
 DRIVER = "xdut.xdrv"
 STAGE_NODES = [("vin", f"{PUMP}.n1"), (f"{PUMP}.n1", f"{PUMP}.n2"), (f"{PUMP}.n2", f"{PUMP}.n3"), (f"{PUMP}.n3", "vout")]
-# clock, stage-1 output, header, final NMOS p-well, phase, other phase
-PHASES = [("clk_pump", f"{DRIVER}.xp1.n", f"{DRIVER}.xp1.header", f"{DRIVER}.xp1.xnf.body", "xdut.phi1", "xdut.phi2"),
-          ("clk_pump_n", f"{DRIVER}.xp2.n", f"{DRIVER}.xp2.header", f"{DRIVER}.xp2.xnf.body", "xdut.phi2", "xdut.phi1")]
+# Each driver segment of each phase: its up, down and well clocks, the gates of its pull-up and
+# pull-down, its header and the header's n-well, the pull-down's p-well and the phase.
+SEGMENTS = [
+    ("xb1", "clk_pump", "clk_pump", "clk_pump_n", "xdut.phi1"),
+    ("xb2", "clk_pump_n", "clk_pump_n", "clk_pump", "xdut.phi2"),
+    ("xw1", "clk_wide_up", "clk_wide_down", "clk_wide_down_n", "xdut.phi1"),
+    ("xw2", "clk_wide_up_n", "clk_wide_down_n", "clk_wide_down", "xdut.phi2"),
+]
+PHASES = [(up, down, well, f"{DRIVER}.{name}.gate_up", f"{DRIVER}.{name}.gate_down", f"{DRIVER}.{name}.header",
+           f"{DRIVER}.{name}.header_well", f"{DRIVER}.{name}.xnf.body", phase)
+          for name, up, down, well, phase in SEGMENTS]
 
 
 def nodes():
@@ -45,14 +53,15 @@ def stage_well(a, b, high):
     return np.maximum(a, b) - high
 
 
-def phase_bias(clock, gate, header, pwell, phase, other, rail):
-    """Each junction of one driver phase, all junctions of a device counted."""
+def phase_bias(up, down, well, gate_up, gate_down, header, header_well, pwell, phase, rail):
+    """Each junction of one driver segment, all junctions of a device counted."""
     return np.maximum.reduce([
-        np.maximum(rail, gate) - clock,          # stage-1 PMOS, n-well on the clock
-        -gate,                                   # stage-1 NMOS, drain below its grounded p-well
+        np.maximum(rail, gate_up) - up,          # gate-driven PMOS of the pull-up, n-well on its clock
+        np.maximum(rail, gate_down) - down,      # gate-driven PMOS of the pull-down, n-well on its clock
+        -gate_up, -gate_down,                    # gate-driven NMOS, drains below their grounded p-wells
         pwell - np.minimum(0.0, phase),          # final NMOS, p-well on the gate through its resistor
-        np.maximum(header, phase) - gate,        # pull-up PMOS, n-well on the gate
-        np.maximum(rail, header) - other])       # header PMOS, n-well on the other phase
+        np.maximum(header, phase) - well,        # pull-up PMOS, n-well on the well clock
+        np.maximum(rail, header) - header_well])  # header PMOS, n-well on the other phase through its resistor
 
 
 def peaks(data, start=None, stop=None):
@@ -69,8 +78,9 @@ def peaks(data, start=None, stop=None):
         a, b = v[f"{PUMP}.xs{stage}_a"], v[f"{PUMP}.xs{stage}_b"]
         bias.append(stage_bias(a, b, v[low], v[high]))
         wells.append(stage_well(a, b, v[high]))
-    for clock, gate, header, pwell, phase, other in PHASES:
-        bias.append(phase_bias(v[clock], v[gate], v[header], v[pwell], v[phase], v[other], v["vin"]))
+    for up, down, well, gate_up, gate_down, header, header_well, pwell, phase in PHASES:
+        bias.append(phase_bias(v[up], v[down], v[well], v[gate_up], v[gate_down], v[header], v[header_well],
+                               v[pwell], v[phase], v["vin"]))
         wells.append(v[pwell] - v["vin"])
     well = float(np.max(wells))
     return max(float(np.max(bias)), well), well

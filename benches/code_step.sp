@@ -1,42 +1,52 @@
-settled output at codes 13 and 14: the search needs it to rise up to code 14
+settled output at codes 10 and 11: the search needs it to rise up to its top code, 11
 
 .include ../circuits/pump.sp
 .include ../circuits/clock_driver.sp
-.param code = 13
+.param code = 10
 .param load = 1u
 .include pump_driver.inc
 
 .save v(vout)
 
 .control
-* 150 us is about ten output time constants at these codes; the mean is taken over the last
-* eight pump periods of each run.
-let t_stop = 150e-6
-let vout_13 = -99
-let vout_14 = -99
+* Each run starts at 1.30 V and lasts 1 ms; the settled output is the mean over the last 50 us,
+* and the drift against the 50 us before must stay within 1 mV.
+let t_stop = 1e-3
+let vout_10 = -99
+let before_10 = -99
+let vout_11 = -99
+let before_11 = -99
 
-tran 2n $&t_stop
-let t_start = t_stop - 8*2*(16 - 13)/3.2e6
-meas tran vout_13 avg v(vout) from=$&t_start to=$&t_stop > measures.log
+tran 8n $&t_stop
+meas tran vout_10 avg v(vout) from=950u to=1000u > measures.log
+meas tran before_10 avg v(vout) from=900u to=950u > measures.log
 
-alterparam code = 14
+alterparam code = 11
 reset
-tran 2n $&t_stop
-let t_start = t_stop - 8*2*(16 - 14)/3.2e6
-meas tran vout_14 avg v(vout) from=$&t_start to=$&t_stop > measures.log
+tran 8n $&t_stop
+meas tran vout_11 avg v(vout) from=950u to=1000u > measures.log
+meas tran before_11 avg v(vout) from=900u to=950u > measures.log
 
-if vout_13 = -99
-  echo "code_step: the code-13 measure failed"
+let checks = vector(4)
+let checks[0] = vout_10
+let checks[1] = before_10
+let checks[2] = vout_11
+let checks[3] = before_11
+if vecmin(checks) = -99
+  echo "code_step: a measure failed"
   quit 1
 end
-if vout_14 = -99
-  echo "code_step: the code-14 measure failed"
-  quit 1
+let step = 1000*(vout_11 - vout_10)
+let drift_10 = 1000*(vout_10 - before_10)
+let drift_11 = 1000*(vout_11 - before_11)
+let drift = drift_10
+if abs(drift_11) > abs(drift_10)
+  let drift = drift_11
 end
-let step = 1000*(vout_14 - vout_13)
-echo "vout_13 = $&vout_13"
-echo "vout_14 = $&vout_14"
-echo "step_13_14 = $&step"
+echo "vout_10 = $&vout_10"
+echo "vout_11 = $&vout_11"
+echo "step_below_top = $&step"
+echo "drift = $&drift"
 .endc
 
 .end

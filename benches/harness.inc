@@ -40,7 +40,8 @@ rcode0 code0_source code_manual0 1k
 
 * LOGIC
 xlogic clk_ref rst_n recal manual code_manual3 code_manual2 code_manual1 code_manual0
-+ cmp_out clk_pump clk_pump_n sense_en_n cmp_clk code3 code2 code1 code0 cal_done no_pass vdd 0 control_logic
++ cmp_out clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n
++ sense_en_n cmp_clk code3 code2 code1 code0 cal_done no_pass vdd 0 control_logic
 
 * LOAD
 * 1 uA drawn by the microcontroller once its rail is up; below about 0.2 V the draw fades to zero

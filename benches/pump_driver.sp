@@ -11,11 +11,24 @@ pump and clock driver at a fixed code: phase shape, levels, overlap and supply c
 
 .control
 * TIMING
-* 40 us to leave the start, then 40 whole pump periods; figures over the last four.
+* Long enough for the output to settle from its start at 1.30 V: 1.2 ms below code 8, where the
+* pump's output time constant is longest, and 1 ms from code 8 up. Figures are taken over the
+* last four pump periods; the settled output over the last window of 50 us or ten periods,
+* whichever is longer, and its drift against the window before, which must stay within 1 mV.
 let period = 2*(16 - pump_code)/3.2e6
-let t_stop = 40e-6 + 40*period
+let t_stop = 1e-3
+if pump_code < 8
+  let t_stop = 1.2e-3
+end
 let t_start = t_stop - 4*period
-tran 2n $&t_stop
+let window = 50e-6
+if 10*period > window
+  let window = 10*period
+end
+let t_window = t_stop - window
+let t_before = t_stop - 2*window
+let time_step = period/400
+tran $&time_step $&t_stop
 
 * MEASUREMENTS
 * Each starts at a sentinel, because a failed measure keeps its old value.
@@ -27,6 +40,10 @@ let supply_avg = -99
 let harvester_avg = -99
 let transfer_avg = -99
 let vin_avg = -99
+let vout_window = -99
+let vout_before = -99
+meas tran vout_window avg v(vout) from=$&t_window to=$&t_stop > measures.log
+meas tran vout_before avg v(vout) from=$&t_before to=$&t_window > measures.log
 meas tran vout_avg avg v(vout) from=$&t_start to=$&t_stop > measures.log
 meas tran duty_phase1 avg v(probe_high1) from=$&t_start to=$&t_stop > measures.log
 meas tran duty_phase2 avg v(probe_high2) from=$&t_start to=$&t_stop > measures.log
@@ -54,7 +71,7 @@ meas tran phase2_second find v(phi2) at=$&t_second > measures.log
 meas tran vin_first find v(vin) at=$&t_first > measures.log
 meas tran vin_second find v(vin) at=$&t_second > measures.log
 
-let checks = vector(14)
+let checks = vector(16)
 let checks[0] = vout_avg
 let checks[1] = duty_phase1
 let checks[2] = duty_phase2
@@ -69,6 +86,8 @@ let checks[10] = phase2_first
 let checks[11] = phase2_second
 let checks[12] = vin_first
 let checks[13] = vin_second
+let checks[14] = vout_window
+let checks[15] = vout_before
 if vecmin(checks) = -99
   echo "pump_driver: a measure failed"
   quit 1
@@ -77,7 +96,8 @@ end
 * FIGURES
 * Each phase is high at one sample and low at the other; min and max are written out, because
 * the control language has them only over a vector.
-let vout_mean = vout_avg
+let vout_mean = vout_window
+let drift = 1000*(vout_window - vout_before)
 let duty_low = 100*((duty_phase1)+(duty_phase2)-abs((duty_phase1)-(duty_phase2)))/2
 let duty_high = 100*((duty_phase1)+(duty_phase2)+abs((duty_phase1)-(duty_phase2)))/2
 let high1 = ((phase1_first/vin_first)+(phase1_second/vin_second)+abs((phase1_first/vin_first)-(phase1_second/vin_second)))/2
@@ -92,8 +112,9 @@ let transfer_current = 1e6*transfer_avg
 let driver_excess = driver_current - transfer_current
 let input_current = -1e6*harvester_avg
 let efficiency = 100*vout_avg*1e-6/(vin_avg*(-harvester_avg))
-print vout_mean duty_low duty_high high_drop low_level overlap
+print vout_mean drift duty_low duty_high high_drop low_level overlap
 print driver_current transfer_current driver_excess input_current efficiency
+
 .endc
 
 .end

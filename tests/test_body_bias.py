@@ -9,10 +9,13 @@ def quiet_record(samples=11):
     way, which forward-bias the final NMOS p-wells by 0.20 V."""
     time = np.linspace(0.0, 10e-6, samples)
     levels = {"vin": 0.35, "vout": 0.35, "xdut.xpump.n1": 0.35, "xdut.xpump.n2": 0.35, "xdut.xpump.n3": 0.35,
-              "xdut.phi1": 0.2, "xdut.phi2": 0.2, "clk_pump": 1.8, "clk_pump_n": 1.8}
-    for phase in ("xp1", "xp2"):
-        levels.update({f"xdut.xdrv.{phase}.n": 0.2, f"xdut.xdrv.{phase}.header": 0.35,
-                       f"xdut.xdrv.{phase}.xnf.body": 0.2})
+              "xdut.phi1": 0.2, "xdut.phi2": 0.2}
+    for clock in ("clk_pump", "clk_pump_n", "clk_wide_up", "clk_wide_up_n", "clk_wide_down", "clk_wide_down_n"):
+        levels[clock] = 1.8
+    for segment in ("xb1", "xb2", "xw1", "xw2"):
+        levels.update({f"xdut.xdrv.{segment}.gate_up": 0.2, f"xdut.xdrv.{segment}.gate_down": 0.2,
+                       f"xdut.xdrv.{segment}.header": 0.35, f"xdut.xdrv.{segment}.header_well": 0.35,
+                       f"xdut.xdrv.{segment}.xnf.body": 0.2})
     inputs = ["vin", "xdut.xpump.n1", "xdut.xpump.n2", "xdut.xpump.n3"]
     for stage in range(1, 5):
         for node in "ab":
@@ -55,9 +58,16 @@ def test_worst_of_two_unequal_peaks_in_both_orders():
 
 def test_driver_pull_up_counts():
     data = quiet_record()
-    data["v(xdut.xdrv.xp2.n)"][3] = 0.05              # PMOS body 0.30 V below the header
+    data["v(clk_wide_down)"][3] = 0.05                # well clock of xw2's pull-up, 0.30 V below the header
     body, _ = body_bias.peaks(data)
     assert body == pytest.approx(0.30)
+
+
+def test_header_well_counts():
+    data = quiet_record()
+    data["v(xdut.xdrv.xb2.header_well)"][5] = 0.12    # header n-well 0.23 V below vin
+    body, _ = body_bias.peaks(data)
+    assert body == pytest.approx(0.23)
 
 
 def test_stage_one_pmos_on_a_low_clock_counts():
@@ -69,7 +79,7 @@ def test_stage_one_pmos_on_a_low_clock_counts():
 
 def test_driver_pwell_above_its_deep_nwell():
     data = quiet_record()
-    data["v(xdut.xdrv.xp1.xnf.body)"][2] = 0.35 + 0.10
+    data["v(xdut.xdrv.xw1.xnf.body)"][2] = 0.35 + 0.10
     body, well = body_bias.peaks(data)
     assert well == pytest.approx(0.10)
     assert body == pytest.approx(0.45)
