@@ -22,6 +22,7 @@ SOURCES = {
     "startup": "transistors, extracted pump",
     "pump_driver": "transistors, extracted pump",
     "code_step": "transistors, extracted pump",
+    "phase_sag": "transistors, extracted pump",
     "trip": "transistors, schematic",
     "sense_current": "transistors, schematic",
     "model": "model fitted to transistors",

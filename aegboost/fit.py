@@ -1,10 +1,14 @@
 """Fit of the real-number pump model to transistor runs of pump, driver, divider and comparator at one corner.
 
 The settled output V_out = V_in + N(alpha V_in - (I_L + I_x)(R_on + R_eq/2)) is linear in alpha and I_x once
-R_on is fixed, so R_on is found by a one-dimensional search and the other two by least squares at each
-trial. The input current (N+1) I_L + I_0 + k_f f is linear in I_0 and k_f.
+the switch resistances of the driver's two segments are fixed, so those are found by a search and the other
+two by least squares at each trial. The input current (N+1) I_L + I_0 + k_f f is linear in each segment's
+I_0 and k_f.
 """
 
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -17,30 +21,32 @@ import numpy as np
 from aegboost import cells, measure
 
 ROOT = Path(__file__).resolve().parent.parent
+CACHE = ROOT / "build/fit_cache"
 STAGES = 4
-C_FLY = 50e-12
-C_OUT = 200e-12
+C_FLY = 100.8e-12
+C_OUT = 201.6e-12
 R_SOURCE = 2e3
 REFERENCE_HZ = 3.2e6
 TRIP_NOMINAL = 1.30
+CODE_WIDE = 8                 # lowest code that clocks the driver's wide segment, as in rtl/aegboost_ctrl.sv
 
-# Code 14 rather than 13: at code 13 the transfer is nearly complete, which left R_on unresolved and put
-# the model 84 mV high at code 15 at typical.
-FIT_CODES = (2, 14)
-# At code 2 the pump holds 1 uA at 1.34 V at typical, but at 1.25 uA its output runs down over
-# milliseconds towards 1.0 V, and at 2 uA to 0.08 V. The loads therefore stay on the linear part of the
-# load line, and neither is the 1 uA of the compared points.
-FIT_LOADS = (0.5e-6, 0.9e-6)
-START_CODE = 14
+# Three points in each segment of the driver, at two codes and two loads, so that each segment's I_0
+# and k_f are determined and the four output constants (alpha, I_x and the two switch resistances)
+# are fitted to six points. Four points, one at each code and load, fitted the four constants
+# exactly and missed codes 0 and 15 by 64 to 108 mV at tt and ff_hot (doc/notes/model-segment-fit.md).
+FIT_POINTS = ((2, 0.5e-6), (2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (14, 0.5e-6), (14, 0.9e-6))
+START_CODE = 11               # the logic's check code
 START_STOP = 2e-3             # longest run from zero
 R_ON_RANGE = (10.0, 1e6)      # search range of the switch resistance, ohm
 TIME_STEP = "20n"
-# Near 1 uA at the low codes the pump works close to the knee of its load line, where its output
-# settles over milliseconds. Each run therefore lasts RUN_SECONDS, and its settled output is the
-# geometric extrapolation of the means of its last three sixths.
-RUN_SECONDS = 600e-6
-SETTLED_STEP = 1e-3           # V, a last step below which the record counts as settled
-EXTRAPOLATION_LIMIT = 50e-3   # V
+
+# SETTLING
+# A run goes on window by window and counts as settled once its last two window means have each moved
+# less than SETTLED_DRIFT from the one before. The first window holds the start from the initial levels
+# and is never compared.
+WINDOW_SECONDS = 100e-6       # rounded up to whole pump periods
+SETTLED_DRIFT = 0.5e-3        # V a window
+MAX_WINDOWS = 40
 
 
 class FitError(Exception):
@@ -51,11 +57,12 @@ class FitError(Exception):
 class Settled:
     code: int
     load: float
-    vout: float
+    vout: float               # mean of the last window, V
     vin: float
     i_in: float
-    extrapolation: float      # settled output less the mean of the last window, V
-    approached: bool = True   # False where the record was still moving and vout is its last window's mean
+    drift: float              # last window mean less the one before, V
+    windows: int = 4
+    settled: bool = True      # False where a compared run still drifted after MAX_WINDOWS
 
 
 @dataclass
@@ -68,10 +75,14 @@ class Model:
     v_trip: float
     t_delay: float = 1.0
     tau_start: float = 1e-3
+    r_on_wide: float | None = None     # each None follows its base value, as in rtl/pump_model.sv
+    i_0_wide: float | None = None
+    k_f_wide: float | None = None
 
     def plusargs(self):
-        return [f"+{name}={getattr(self, name):.9e}" for name in
-                ("alpha", "r_on", "i_x", "i_0", "k_f", "t_delay", "tau_start", "v_trip")]
+        names = ["alpha", "r_on", "i_x", "i_0", "k_f", "t_delay", "tau_start", "v_trip"]
+        names += [name for name in ("r_on_wide", "i_0_wide", "k_f_wide") if getattr(self, name) is not None]
+        return [f"+{name}={getattr(self, name):.9e}" for name in names]
 
 
 # EQUATIONS
@@ -81,26 +92,52 @@ def pump_hz(code):
     return REFERENCE_HZ / (2 * (16 - code))
 
 
+def wide(code):
+    return code >= CODE_WIDE
+
+
+def switch_resistance(model, code):
+    return model.r_on_wide if wide(code) and model.r_on_wide is not None else model.r_on
+
+
+def idle_current(model, code):
+    """Input current beyond the transfer, I_0 + k_f f, of the segments that run at the code."""
+    i_0 = model.i_0_wide if wide(code) and model.i_0_wide is not None else model.i_0
+    k_f = model.k_f_wide if wide(code) and model.k_f_wide is not None else model.k_f
+    return i_0 + k_f * pump_hz(code)
+
+
 def r_eq_half(code, r_on):
     f = pump_hz(code)
     return 1 / (2 * f * C_FLY) / math.tanh(1 / (4 * f * r_on * C_FLY))
 
 
+def input_current(model, code, load):
+    return (STAGES + 1) * load + idle_current(model, code)
+
+
 def input_level(model, source, code, load):
-    i_in = (STAGES + 1) * load + model.i_0 + model.k_f * pump_hz(code)
-    return max(source - R_SOURCE * i_in, 0.0)
+    return max(source - R_SOURCE * input_current(model, code, load), 0.0)
 
 
 def settled_output(model, source, code, load):
+    r_on = switch_resistance(model, code)
     v_in = input_level(model, source, code, load)
-    v_out = v_in + STAGES * (model.alpha * v_in - (load + model.i_x) * (model.r_on + r_eq_half(code, model.r_on)))
+    v_out = v_in + STAGES * (model.alpha * v_in - (load + model.i_x) * (r_on + r_eq_half(code, r_on)))
     return max(v_out, 0.0)
 
 
 # FITS
 
-def _output_terms(points, r_on):
-    resistance = np.array([r_on + r_eq_half(p.code, r_on) for p in points])
+def _segments(points):
+    base = [p for p in points if not wide(p.code)]
+    upper = [p for p in points if wide(p.code)]
+    return base, upper
+
+
+def _output_terms(points, r_on, r_on_wide):
+    resistance = np.array([(r_on_wide if wide(p.code) else r_on) + r_eq_half(p.code, r_on_wide if wide(p.code) else r_on)
+                           for p in points])
     vin = np.array([p.vin for p in points])
     vout = np.array([p.vout for p in points])
     load = np.array([p.load for p in points])
@@ -108,9 +145,10 @@ def _output_terms(points, r_on):
     return rows, vout - vin + STAGES * load * resistance
 
 
-def _output_residual(points, r_on):
-    """RMS error and (alpha, I_x) at one R_on; I_x is a leakage and junction loss, so never below zero."""
-    rows, target = _output_terms(points, r_on)
+def _output_residual(points, r_on, r_on_wide):
+    """RMS error and (alpha, I_x) at one pair of switch resistances; I_x is a leakage and junction loss,
+    so never below zero."""
+    rows, target = _output_terms(points, r_on, r_on_wide)
     solution, *_ = np.linalg.lstsq(rows, target, rcond=None)
     if solution[1] < 0:
         alpha, *_ = np.linalg.lstsq(rows[:, :1], target, rcond=None)
@@ -118,47 +156,69 @@ def _output_residual(points, r_on):
     return float(np.sqrt(np.mean((rows @ solution - target) ** 2))), solution
 
 
+def _golden(error, low, high):
+    """Minimum of error over log(R) between two logarithms, by golden section."""
+    ratio = (math.sqrt(5) - 1) / 2
+    for _ in range(60):
+        left = high - ratio * (high - low)
+        right = low + ratio * (high - low)
+        if error(math.exp(left)) <= error(math.exp(right)):
+            high = right
+        else:
+            low = left
+    return math.exp((low + high) / 2)
+
+
 def fit_output(points):
-    """alpha, R_on, I_x and the RMS error in volts of the settled output at the fitted points."""
-    if len({p.code for p in points}) < 2 or len({p.load for p in points}) < 2:
-        raise FitError("the output fit needs two codes and two loads")
+    """alpha, R_on of the base and of the wide segment, I_x and the RMS error in volts of the settled
+    output at the fitted points."""
+    base, upper = _segments(points)
+    for name, segment in (("base", base), ("wide", upper)):
+        if len({p.load for p in segment}) < 2:
+            raise FitError(f"the output fit needs two loads in the {name} segment (codes "
+                           f"{'below' if name == 'base' else 'from'} {CODE_WIDE})")
 
     # R_on at the lower end of the range is a switch negligible against R_eq/2, a fit that has
     # converged on its bound; at the upper end the output does not follow the equation.
-    grid = np.geomspace(*R_ON_RANGE, 241)
-    errors = [_output_residual(points, r)[0] for r in grid]
-    best = int(np.argmin(errors))
-    if best == len(grid) - 1:
-        raise FitError(f"the output fit did not converge: the best R_on lies at the top of the search, "
-                       f"{grid[best]:.3g} ohm")
-    if best == 0:
-        r_on = float(grid[0])
-    else:
-        low, high = math.log(grid[best - 1]), math.log(grid[best + 1])
-        ratio = (math.sqrt(5) - 1) / 2
-        for _ in range(60):
-            left = high - ratio * (high - low)
-            right = low + ratio * (high - low)
-            if _output_residual(points, math.exp(left))[0] <= _output_residual(points, math.exp(right))[0]:
-                high = right
-            else:
-                low = left
-        r_on = math.exp((low + high) / 2)
-    rms, (alpha, i_x) = _output_residual(points, r_on)
+    grid = np.geomspace(*R_ON_RANGE, 121)
+    errors = np.array([[_output_residual(points, r, w)[0] for w in grid] for r in grid])
+    best = np.unravel_index(int(np.argmin(errors)), errors.shape)
+    for name, index in zip(("base", "wide"), best):
+        if index == len(grid) - 1:
+            raise FitError(f"the output fit did not converge: the best R_on of the {name} segment lies at "
+                           f"the top of the search, {grid[index]:.3g} ohm")
+
+    # Each resistance is refined in turn within the grid steps around it; a bound stays a bound.
+    r_on, r_on_wide = (float(grid[index]) for index in best)
+    spans = [(math.log(grid[max(index - 1, 0)]), math.log(grid[min(index + 1, len(grid) - 1)])) for index in best]
+    for _ in range(4):
+        if best[0] > 0:
+            r_on = _golden(lambda r: _output_residual(points, r, r_on_wide)[0], *spans[0])
+        if best[1] > 0:
+            r_on_wide = _golden(lambda w: _output_residual(points, r_on, w)[0], *spans[1])
+    rms, (alpha, i_x) = _output_residual(points, r_on, r_on_wide)
     if not 0.2 < alpha < 1.5:
         raise FitError(f"the output fit gave alpha = {alpha:.3g}, outside 0.2 to 1.5")
-    return float(alpha), r_on, float(i_x), rms
+    return float(alpha), r_on, r_on_wide, float(i_x), rms
 
 
-def fit_input(points):
-    """I_0, k_f and the RMS error in amperes of the input current at the fitted points."""
+def _input_segment(points, name):
     if len({p.code for p in points}) < 2:
-        raise FitError("the input fit needs two codes")
+        raise FitError(f"the input fit needs two codes in the {name} segment")
     rows = np.array([[1.0, pump_hz(p.code)] for p in points])
     target = np.array([p.i_in - (STAGES + 1) * p.load for p in points])
     (i_0, k_f), *_ = np.linalg.lstsq(rows, target, rcond=None)
-    rms = float(np.sqrt(np.mean((rows @ np.array([i_0, k_f]) - target) ** 2)))
-    return float(i_0), float(k_f), rms
+    return float(i_0), float(k_f), rows @ np.array([i_0, k_f]) - target
+
+
+def fit_input(points):
+    """I_0 and k_f of the base and of the wide segment, and the RMS error in amperes of the input
+    current at the fitted points."""
+    base, upper = _segments(points)
+    i_0, k_f, base_error = _input_segment(base, "base")
+    i_0_wide, k_f_wide, wide_error = _input_segment(upper, "wide")
+    rms = float(np.sqrt(np.mean(np.concatenate([base_error, wide_error]) ** 2)))
+    return i_0, k_f, i_0_wide, k_f_wide, rms
 
 
 def crossing(time, values, level):
@@ -210,11 +270,14 @@ def model_rise_time(model, v_settled):
 # TRANSISTOR RUNS
 
 def _run(folder, name, text):
+    """ngspice on one deck; its standard error goes to a file of its own, because ngspice writes its
+    stop messages there and they would otherwise break into the printed lines."""
     (folder / f"{name}.sp").write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(folder / f"{name}.log", "w") as log, open(folder / f"{name}.err", "w") as errors:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=errors)
     output = (folder / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0 or re.search(r"(?m)^Error", output):
+    error_text = (folder / f"{name}.err").read_text(errors="replace")
+    if done.returncode != 0 or re.search(r"(?m)^Error", output + error_text):
         raise FitError(f"ngspice failed on {name} (exit {done.returncode}); see {folder / (name + '.log')}")
     return output
 
@@ -242,67 +305,145 @@ def _start_levels(vout, vin):
     return f".ic v(vout)={vout:.4f} {nodes}"
 
 
-def settled_value(means):
-    """Settled level from the means of three equal, consecutive windows of an exponential approach."""
-    first, second, third = means
-    step, last = second - first, third - second
-    if abs(last) < SETTLED_STEP:
-        return third
-    if step * last <= 0 or not 0 < last / step < 0.9:
-        raise FitError(f"the record does not approach a level: window means {first:.4f}, {second:.4f}, "
-                       f"{third:.4f} V")
-    ratio = last / step
-    return third + last * ratio / (1 - ratio)
-
-
-def settled_run(folder, code, load, vout_start, vin_guess, strict=True):
-    """Pump and driver at a code and load from vout_start, with the output's settled level.
-
-    A record that does not approach a level fails, unless strict is False: then its last window's mean
-    stands, marked as not approached, so that a compared point that collapses still gives a figure.
-    """
-    _prepare(folder)
+def window_seconds(code):
     period = 1 / pump_hz(code)
-    window = max(1, round(RUN_SECONDS / 6 / period)) * period
-    stop = 6 * window
-    name = f"settled_code{code}_{load * 1e9:.0f}na"
-    vectors = "v(vout) v(vin) i(vharvester)"
-    text = _header(f"pump and clock driver settled at code {code} with a {load * 1e6:g} uA load") + f"""
-.param code={code} load={load:.6g}
-.include {ROOT / 'benches/pump_driver.inc'}
-{_start_levels(vout_start, vin_guess)}
+    return math.ceil(WINDOW_SECONDS / period - 1e-9) * period
+
+
+def settling_control(window):
+    """ngspice's loop over the windows: it stops at the end of each, prints the window's mean output, and
+    goes on until the rule of settling_state holds or MAX_WINDOWS have run. The input level and current
+    are then printed as means over the last window."""
+    return f"""
 .control
-set wr_singlescale
-set wr_vecnames
 set numdgt=10
-save {vectors}
-tran {TIME_STEP} {stop:.9e}
-wrdata {name}.txt {vectors}
+save v(vout) v(vin) i(vharvester)
+let window = {window:.12e}
+let window_index = 1
+let window_end = window
+let step_last = 1
+let step_before = 1
+let mean_last = 0
+stop when time > $&window_end
+tran {TIME_STEP} {MAX_WINDOWS * window:.9e}
+while window_index <= {MAX_WINDOWS}
+  let window_from = (window_index - 1)*window
+  let window_to = window_index*window
+  let meas_mean = -99
+  meas tran meas_mean avg v(vout) from=$&window_from to=$&window_to
+  let window_mean = meas_mean
+  print window_index window_mean
+  let step_before = step_last
+  let step_last = window_mean - mean_last
+  let mean_last = window_mean
+  if window_index >= 4
+    if abs(step_last) < {SETTLED_DRIFT:.6e}
+      if abs(step_before) < {SETTLED_DRIFT:.6e}
+        break
+      end
+    end
+  end
+  if window_index = {MAX_WINDOWS}
+    break
+  end
+  let window_index = window_index + 1
+  let window_end = window_index*window
+  delete all
+  stop when time > $&window_end
+  resume
+end
+let meas_vin = -99
+let meas_harvester = -99
+meas tran meas_vin avg v(vin) from=$&window_from to=$&window_to
+meas tran meas_harvester avg i(vharvester) from=$&window_from to=$&window_to
+let final_vin = meas_vin
+let final_harvester = meas_harvester
+print final_vin final_harvester
 quit
 .endc
 .end
 """
-    _run(folder, name, text)
-    data = measure.read_columns(folder / f"{name}.txt", ["v(vout)", "v(vin)", "i(vharvester)"])
-    time = data["time"]
-    end = float(time[-1])
-    windows = [(end - k * window, end - (k - 1) * window) for k in (3, 2, 1)]
+
+
+# ngspice prefixes a vector of another plot than the current one with its plot name (const., tran1.).
+PRINTED = re.compile(r"^(?:\w+\.)?(window_index|window_mean|final_vin|final_harvester) = (\S+)$")
+
+
+def read_windows(text, name):
+    """Window means and the last window's input level and current, from a settled run's log."""
+    means = []
+    finals = {}
+    index = None
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            raise FitError(f"{name}: {match[1]} is '{match[2]}', not a number") from None
+        if match[1] == "window_index":
+            if index is not None or value != len(means) + 1:
+                raise FitError(f"{name}: window {value:g} printed after {len(means)} windows")
+            index = value
+        elif match[1] == "window_mean":
+            if index is None or value == -99:
+                raise FitError(f"{name}: no mean output over window {len(means) + 1}")
+            means.append(value)
+            index = None
+        else:
+            if match[1] in finals:
+                raise FitError(f"{name}: {match[1]} printed twice")
+            finals[match[1]] = value
+    if index is not None:
+        raise FitError(f"{name}: window {index:g} has no mean")
+    if sorted(finals) != ["final_harvester", "final_vin"] or -99 in finals.values():
+        raise FitError(f"{name}: no input level or current over the last window")
+    return means, finals["final_vin"], -finals["final_harvester"]
+
+
+def settling_state(means):
+    """(settled, drift): whether the last two steps between window means lie within SETTLED_DRIFT, and
+    the last step. Window 1 is never compared, so at least four windows are needed."""
+    if len(means) < 4:
+        raise FitError(f"{len(means)} window means, at least four needed")
+    if len(means) > MAX_WINDOWS:
+        raise FitError(f"{len(means)} windows, more than the {MAX_WINDOWS} allowed")
+    steps = np.diff(means)
+    early = [k for k in range(3, len(steps)) if abs(steps[k - 1]) < SETTLED_DRIFT and abs(steps[k - 2]) < SETTLED_DRIFT]
+    if early:
+        raise FitError(f"the output settled at window {early[0] + 1} but the run went on to window {len(means)}")
+    settled = bool(abs(steps[-1]) < SETTLED_DRIFT and abs(steps[-2]) < SETTLED_DRIFT)
+    if not settled and len(means) < MAX_WINDOWS:
+        raise FitError(f"the run stopped unsettled after {len(means)} of {MAX_WINDOWS} windows")
+    return settled, float(steps[-1])
+
+
+def settled_run(folder, code, load, vout_start, vin_guess, strict=True):
+    """Pump and driver at a code and load from vout_start, run until settled.
+
+    A run still drifting after MAX_WINDOWS fails, unless strict is False: then its last window's mean
+    stands, marked as not settled, so that a compared point that collapses still gives a figure.
+    """
+    _prepare(folder)
+    window = window_seconds(code)
+    name = f"settled_code{code}_{load * 1e9:.0f}na"
+    text = _header(f"pump and clock driver settled at code {code} with a {load * 1e6:g} uA load") + f"""
+.param code={code} load={load:.6g}
+.include {ROOT / 'benches/pump_driver.inc'}
+{_start_levels(vout_start, vin_guess)}
+""" + settling_control(window)
+    output = _run(folder, name, text)
+    means, vin, i_in = read_windows(output, name)
     try:
-        means = [measure.mean(time, data["v(vout)"], *span) for span in windows]
-        vin = measure.mean(time, data["v(vin)"], *windows[-1])
-        i_in = -measure.mean(time, data["i(vharvester)"], *windows[-1])
-    except measure.MeasureError as error:
-        raise FitError(f"{name}: {error}") from None
-    try:
-        vout = settled_value(means)
+        settled, drift = settling_state(means)
     except FitError as error:
-        if strict:
-            raise FitError(f"{name}: {error}") from None
-        return Settled(code, load, means[-1], vin, i_in, 0.0, approached=False)
-    if abs(vout - means[-1]) > EXTRAPOLATION_LIMIT:
-        raise FitError(f"{name}: the settled output lies {(vout - means[-1]) * 1e3:.1f} mV from the last window's "
-                       f"mean, more than {EXTRAPOLATION_LIMIT * 1e3:.0f} mV")
-    return Settled(code, load, vout, vin, i_in, vout - means[-1])
+        raise FitError(f"{name}: {error}") from None
+    if not settled and strict:
+        raise FitError(f"{name}: the output still drifts by {drift * 1e3:+.2f} mV a window after {len(means)} "
+                       f"windows of {window * 1e6:.0f} us, more than the {SETTLED_DRIFT * 1e3:g} mV that counts "
+                       f"as settled (last means {', '.join(f'{m:.4f}' for m in means[-3:])} V)")
+    return Settled(code, load, means[-1], vin, i_in, drift, len(means), settled)
 
 
 def start_run(folder, load, v_stop):
@@ -353,13 +494,52 @@ def trip_run(folder):
     return TRIP_NOMINAL + error_mv / 1000
 
 
-def fit_corner(folder, source):
-    """The settled part of the model from the fit runs and the trip run; returns the model and its points."""
+def _fit_key(source):
+    """Digest of what the fit runs read: corner header, netlist, decks and this file, and the source."""
+    digest = hashlib.sha256(f"{source:.6g}".encode())
+    for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches/pump_driver.inc",
+                 ROOT / "benches/trip.sp", ROOT / "benches/sense_window.inc", Path(__file__)):
+        text = Path(path).read_text()
+        digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
+    return digest.hexdigest()[:20]
+
+
+def _fit_runs(folder, source):
     points = []
-    for code in FIT_CODES:
-        for load in FIT_LOADS:
-            points.append(settled_run(folder, code, load, 1.30, source))
-    alpha, r_on, i_x, output_rms = fit_output(points)
-    i_0, k_f, input_rms = fit_input(points)
-    model = Model(alpha, r_on, i_x, i_0, k_f, trip_run(folder))
+    for code, load in FIT_POINTS:
+        points.append(settled_run(folder, code, load, 1.30, source))
+    alpha, r_on, r_on_wide, i_x, output_rms = fit_output(points)
+    i_0, k_f, i_0_wide, k_f_wide, input_rms = fit_input(points)
+    model = Model(alpha, r_on, i_x, i_0, k_f, trip_run(folder), r_on_wide=r_on_wide, i_0_wide=i_0_wide,
+                  k_f_wide=k_f_wide)
     return model, points, output_rms, input_rms
+
+
+def fit_corner(folder, source):
+    """The settled part of the model from the fit runs and the trip run; returns the model and its points.
+
+    The model and top benches fit the same circuit at the same corner. The first to get here runs the
+    fit and leaves its result, or its failure, in build/fit_cache under a digest of everything the runs
+    read; the other waits for it and reads it.
+    """
+    CACHE.mkdir(parents=True, exist_ok=True)
+    key = _fit_key(source)
+    record = CACHE / f"{key}.json"
+    with open(CACHE / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if record.exists():
+            data = json.loads(record.read_text())
+            print(f"# fit read from {record}, written by the run in {data['folder']}")
+            if "error" in data:
+                raise FitError(data["error"])
+            return (Model(**data["model"]), [Settled(**point) for point in data["points"]], data["output_rms"],
+                    data["input_rms"])
+        try:
+            model, points, output_rms, input_rms = _fit_runs(folder, source)
+        except FitError as error:
+            record.write_text(json.dumps({"folder": str(folder), "error": str(error)}))
+            raise
+        record.write_text(json.dumps({"folder": str(folder), "model": model.__dict__,
+                                      "points": [point.__dict__ for point in points],
+                                      "output_rms": output_rms, "input_rms": input_rms}))
+        return model, points, output_rms, input_rms

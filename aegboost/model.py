@@ -127,10 +127,12 @@ def main():
     else:
         model.t_delay, model.tau_start, start_rms = start
 
-    figures = {"alpha": model.alpha, "r_on_kohm": model.r_on / 1e3, "i_x_na": model.i_x * 1e9,
-               "i_0_ua": model.i_0 * 1e6, "k_f_pa_per_hz": model.k_f * 1e12, "v_trip": model.v_trip,
-               "fit_rms_mv": output_rms * 1e3, "fit_input_rms_na": input_rms * 1e9,
-               "fit_extrapolation_mv": max(abs(p.extrapolation) for p in points) * 1e3,
+    figures = {"alpha": model.alpha, "r_on_kohm": model.r_on / 1e3, "r_on_wide_kohm": model.r_on_wide / 1e3,
+               "i_x_na": model.i_x * 1e9, "i_0_ua": model.i_0 * 1e6, "i_0_wide_ua": model.i_0_wide * 1e6,
+               "k_f_pa_per_hz": model.k_f * 1e12, "k_f_wide_pa_per_hz": model.k_f_wide * 1e12,
+               "v_trip": model.v_trip, "fit_rms_mv": output_rms * 1e3, "fit_input_rms_na": input_rms * 1e9,
+               "fit_drift_mv": max(abs(p.drift) for p in points) * 1e3,
+               "fit_windows": max(p.windows for p in points),
                "t_delay_us": model.t_delay * 1e6, "tau_start_us": model.tau_start * 1e6,
                "start_fit_rms_mv": start_rms * 1e3}
     transistor_rise = fit.crossing(time, vout, model.v_trip)
@@ -173,19 +175,20 @@ def main():
             print(f"# {case.name}: no code reaches the trip in the model, so the case has no calibration time")
 
     # COMPARISON
-    # Codes 0 and 15 and the chosen code at 1 uA, none of them a fitted point, each run from the
-    # model's own settled output.
+    # Codes 0 and 15 and the chosen code at 1 uA, none of them a fitted point. Each run starts from the
+    # model's settled output, or from the trip level where the model predicts less, because the pump
+    # can hold from the trip level a load that it cannot lift from below (doc/notes/pump-load-knee.md).
     compared = {}
     codes = [0, 15] + ([reset.code] if reset.done and reset.code not in (0, 15) else [])
     for code in codes:
         predicted = reset.settled[code]
-        run = fit.settled_run(folder, code, LOAD, predicted, source, strict=False)
-        if not run.approached:
-            print(f"# code {code}: the transistor output approaches no level within the run, so the mean of "
-                  f"its last window stands for it")
+        run = fit.settled_run(folder, code, LOAD, max(predicted, fit.TRIP_NOMINAL), source, strict=False)
+        if not run.settled:
+            print(f"# code {code}: the transistor output still drifts by {run.drift * 1e3:+.2f} mV a window after "
+                  f"{run.windows} windows, so the mean of its last window stands for it")
         compared[code] = (predicted - run.vout) * 1e3
         measure.show({f"vout_transistor_{code}": run.vout, f"vout_model_{code}": predicted,
-                      f"extrapolation_{code}_mv": run.extrapolation * 1e3})
+                      f"drift_{code}_mv": run.drift * 1e3})
     figures = {"error_lowest": compared[0], "error_highest": compared[15]}
     if reset.done:
         figures["error_chosen"] = compared[reset.code]

@@ -43,10 +43,10 @@ PARTS = ("phases", "driver")
 # GRID
 CORNER_CODES = {"ss_cold": (8, 11, 14), "ff_hot": (0,)}
 PMOS_UM = (20, 30, 40)             # PMOS switch width, in 10 um fingers
-UNITS = (8, 12)                    # flying capacitance, in MIM units of 30 x 105 um
+UNITS = (8, 12, 16)                # flying capacitance, in MIM units of 30 x 105 um
 PHASE_OHMS = (500, 1000, 2000, 5000)
 SIZE_OHMS = 500                    # phase source resistance of the size sweep
-OHMS_SIZE = (30, 12)               # pump size of the resistance sweep
+OHMS_SIZE = (40, 16)               # pump size of the resistance sweep
 UNIT_PF = 6.3                      # one 30 x 105 um MIM unit at 2 fF/um2
 REFERENCE_HZ = 3.2e6
 LOAD = 1e-6
@@ -247,7 +247,7 @@ FINGER_UM = 10
 
 def pmos_line(width_um):
     """The PMOS switch of circuits/pump.sp at another width, in 10 um fingers, with its junctions as drawn:
-    nf + 1 strips of 0.29 um, the source on the outer ones, so that 30 um gives circuits/pump.sp's line."""
+    nf + 1 strips of 0.29 um, the source on the outer ones, so that 40 um gives circuits/pump.sp's line."""
     fingers = width_um // FINGER_UM
     drains, sources = (fingers + 1) // 2, fingers // 2 + 1
     area, perimeter = FINGER_UM * STRIP_UM, 2 * (FINGER_UM + STRIP_UM)
@@ -688,20 +688,20 @@ def driver_lines(record):
 
 # The README's pump-alone row: the drawn pump's extraction (20 um PMOS, 8 units) from bench phases through
 # 500 Ohm at ss_cold code 8, 300 us, signoff/pump.toml.
-EXTRACTED_SS_COLD_CODE8 = 1.223
+EXTRACTED_SS_COLD_CODE8 = 1.484
 
 
 def reference_sentence(phases):
     if not phases:
         return ""
     same = [r for r in phases["results"] if (r["corner"], r["code"], r["pmos_um"], r["units"], r["ohms"])
-            == ("ss_cold", 8, 20, 8, SIZE_OHMS) and not r.get("failure")]
+            == ("ss_cold", 8, 40, 16, SIZE_OHMS) and not r.get("failure")]
     if not same:
         return ""
     r = same[0]
     state = "settled" if r["settled"] else "not settled"
-    return (f" For scale: the README's pump-alone row gives the drawn pump's extraction (20 um, 8 units) "
-            f"{EXTRACTED_SS_COLD_CODE8:.3f} V at ss_cold code 8 after 300 us, still falling; its schematic here, "
+    return (f" For scale: the pump-alone bench of signoff/pump.toml gives the drawn pump's extraction (40 um, "
+            f"16 units) {EXTRACTED_SS_COLD_CODE8:.3f} V at ss_cold code 8 after 300 us, still rising; its schematic here, "
             f"in the same bench run on, is at {r['vout']:.3f} V after {r['windows']} windows "
             f"({r['windows'] * r['window_us'] / 1e3:.1f} ms, {state}). Short runs from 1.30 V overstate the "
             "level that a slow pump settles at.")
@@ -782,7 +782,8 @@ def document(records):
         "10 um fingers (L 0.35 um), junctions as drawn in layout/pump.py (nf + 1 strips of 0.29 x 10 um, "
         "the source on the outer ones; at 20 um this gives 2.9 and 5.8 um2 where commit 0e028e6's "
         "circuits/pump.sp has 3.1 and 4.1); flying "
-        f"capacitors of 8 or 12 MIM units of 30 x 105 um ({8 * UNIT_PF:.1f} or {12 * UNIT_PF:.1f} pF); output "
+        f"capacitors of {', '.join(str(u) for u in UNITS[:-1])} or {UNITS[-1]} MIM units of 30 x 105 um "
+        f"({', '.join(f'{u * UNIT_PF:.1f}' for u in UNITS[:-1])} or {UNITS[-1] * UNIT_PF:.1f} pF); output "
         "and input capacitors unchanged (32 and 16 units).",
         f"- Bench phases: two pulses from 0 to vin, 10 ns edges, 40 ns from one phase's fall to the other's "
         "rise, each through its source resistance; 2 kOhm harvester source at the corner's vin; 1 uA load; "

@@ -63,7 +63,8 @@ def deck(folder, corner):
 .include control_logic.sp
 .param manual_level=0 code_manual_value=0 input_at_zero=1 input_delay=0 input_rise=1u
 .include {ROOT / 'benches/harness.inc'}
-xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n sense_en_n cmp_clk cmp_out aegboost
+xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n
++ sense_en_n cmp_clk cmp_out aegboost
 
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
@@ -178,6 +179,8 @@ def main():
     # the bench load of benches/harness.inc, 1 uA once the output is above about 0.2 V
     load = LOAD * np.tanh(np.maximum(data["v(vout)"], 0.0) / 0.1)
     vout_mean = measure.mean(time, data["v(vout)"], start, stop)
+    # drift: the window's mean less that of the equal window just before it
+    before = measure.mean(time, data["v(vout)"], 2 * start - stop, start)
     efficiency = measure.efficiency(time, data["v(vout)"], load, data["v(vin)"], i_in, C_OUT, start, stop)
     ripple = measure.ripple_pp(time, data["v(vout)"], start, stop)
     input_total = measure.mean(time, i_in, start, stop)
@@ -188,6 +191,7 @@ def main():
         "vout_mean": vout_mean,
         "efficiency": efficiency,
         "ripple_pp": ripple * 1e3,
+        "vout_drift_mv": (vout_mean - before) * 1e3,
         **calibration,
         "window_periods": count,
         "input_current_ua": input_total * 1e6,

@@ -9,23 +9,58 @@ settled output at codes 10 and 11: the search needs it to rise up to its top cod
 .save v(vout)
 
 .control
-* Each run starts at 1.30 V and lasts 1 ms; the settled output is the mean over the last 50 us,
-* and the drift against the 50 us before must stay within 1 mV.
-let t_stop = 1e-3
+* SETTLING
+* Each code runs from 1.30 V in 50 us windows until its output's mean has moved less than 0.5 mV
+* over each of the last two windows, from the fourth window on, or for 1 ms at the longest. The
+* settled output is the last window's mean, and its drift the change from the window before.
 let vout_10 = -99
 let before_10 = -99
 let vout_11 = -99
 let before_11 = -99
 
-tran 8n $&t_stop
-meas tran vout_10 avg v(vout) from=950u to=1000u > measures.log
-meas tran before_10 avg v(vout) from=900u to=950u > measures.log
-
-alterparam code = 11
-reset
-tran 8n $&t_stop
-meas tran vout_11 avg v(vout) from=950u to=1000u > measures.log
-meas tran before_11 avg v(vout) from=900u to=950u > measures.log
+foreach run_code 10 11
+  alterparam code = $run_code
+  reset
+  let window_index = 1
+  let window_end = 50e-6
+  let step_last = 1
+  let step_before = 1
+  let mean_last = -99
+  let mean_before = -99
+  stop when time > $&window_end
+  tran 8n 1e-3
+  while window_index <= 20
+    let window_from = window_end - 50e-6
+    let meas_mean = -99
+    meas tran meas_mean avg v(vout) from=$&window_from to=$&window_end > measures.log
+    let step_before = step_last
+    let step_last = meas_mean - mean_last
+    let mean_before = mean_last
+    let mean_last = meas_mean
+    if window_index >= 4
+      if abs(step_last) < 0.5e-3
+        if abs(step_before) < 0.5e-3
+          break
+        end
+      end
+    end
+    if window_index = 20
+      break
+    end
+    let window_index = window_index + 1
+    let window_end = window_index*50e-6
+    delete all
+    stop when time > $&window_end
+    resume
+  end
+  if $run_code = 10
+    let vout_10 = mean_last
+    let before_10 = mean_before
+  else
+    let vout_11 = mean_last
+    let before_11 = mean_before
+  end
+end
 
 let checks = vector(4)
 let checks[0] = vout_10

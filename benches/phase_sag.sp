@@ -25,18 +25,47 @@ breference_load reference_vout 0 i={load}*tanh(max(v(reference_vout), 0)/0.1)
 
 .control
 * SETTLING
-* Both outputs are read over the last 50 us of 1 ms, and each must have moved less than 1 mV
-* since the 50 us before.
-let t_stop = 1e-3
-tran 12.5n $&t_stop
+* Both pumps run from 1.30 V in 50 us windows until each output's mean has moved less than 0.5 mV
+* over each of the last two windows, from the fourth window on, or for 1 ms at the longest. Each
+* output is read over the last window, and its drift is the change from the window before.
+let window_index = 1
+let window_end = 50e-6
 let vout_mean = -99
 let vout_before = -99
 let reference_mean = -99
 let reference_before = -99
-meas tran vout_mean avg v(vout) from=950u to=1000u > measures.log
-meas tran vout_before avg v(vout) from=900u to=950u > measures.log
-meas tran reference_mean avg v(reference_vout) from=950u to=1000u > measures.log
-meas tran reference_before avg v(reference_vout) from=900u to=950u > measures.log
+let steps = vector(4)
+let steps = steps + 1
+stop when time > $&window_end
+tran 12.5n 1e-3
+while window_index <= 20
+  let window_from = window_end - 50e-6
+  let meas_vout = -99
+  let meas_reference = -99
+  meas tran meas_vout avg v(vout) from=$&window_from to=$&window_end > measures.log
+  meas tran meas_reference avg v(reference_vout) from=$&window_from to=$&window_end > measures.log
+  let steps[1] = steps[0]
+  let steps[0] = meas_vout - vout_mean
+  let steps[3] = steps[2]
+  let steps[2] = meas_reference - reference_mean
+  let vout_before = vout_mean
+  let vout_mean = meas_vout
+  let reference_before = reference_mean
+  let reference_mean = meas_reference
+  if window_index >= 4
+    if vecmax(abs(steps)) < 0.5e-3
+      break
+    end
+  end
+  if window_index = 20
+    break
+  end
+  let window_index = window_index + 1
+  let window_end = window_index*50e-6
+  delete all
+  stop when time > $&window_end
+  resume
+end
 let checks = vector(4)
 let checks[0] = vout_mean
 let checks[1] = vout_before

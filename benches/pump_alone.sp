@@ -26,8 +26,8 @@ rphase2 phase2_source phi2 500
 .meas tran vout_mean avg v(vout) from=250u to=300u
 .meas tran vout_ripple pp v(vout) from=250u to=300u
 .meas tran input_current avg i(vharvester) from=250u to=300u
-* Drift from the first to the last period of the window, in mV: at ss_cold the output is still
-* falling at 300 us, so the mean there is an upper bound on the settled output.
+* Drift from the first to the last period of the window, in mV: at ss_cold the output still
+* moves at 300 us, so the mean there is a bound on the settled output, not the settled output.
 .meas tran vout_first avg v(vout) from=250u to=255u
 .meas tran vout_last avg v(vout) from=295u to=300u
 .meas tran vout_drift param='1000*(vout_last-vout_first)'

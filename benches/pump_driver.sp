@@ -11,24 +11,57 @@ pump and clock driver at a fixed code: phase shape, levels, overlap and supply c
 
 .control
 * TIMING
-* Long enough for the output to settle from its start at 1.30 V: 1.2 ms below code 8, where the
-* pump's output time constant is longest, and 1 ms from code 8 up. Figures are taken over the
-* last four pump periods; the settled output over the last window of 50 us or ten periods,
-* whichever is longer, and its drift against the window before, which must stay within 1 mV.
+* The run goes on window by window, each window 50 us or ten periods, whichever is longer. It stops
+* once the output's mean has moved less than 0.5 mV over each of the last two windows, from the
+* fourth window on, and at 1.2 ms below code 8, where the pump's output time constant is longest,
+* or 1 ms from code 8 up at the latest. Figures are taken over the last four pump periods; the
+* settled output over the last window, and its drift against the window before.
 let period = 2*(16 - pump_code)/3.2e6
-let t_stop = 1e-3
+let t_limit = 1e-3
 if pump_code < 8
-  let t_stop = 1.2e-3
+  let t_limit = 1.2e-3
 end
-let t_start = t_stop - 4*period
 let window = 50e-6
 if 10*period > window
   let window = 10*period
 end
+let windows_max = floor(t_limit/window + 1e-3)
+let time_step = period/400
+let window_index = 1
+let window_end = window
+let step_last = 1
+let step_before = 1
+let mean_last = 0
+stop when time > $&window_end
+tran $&time_step $&t_limit
+while window_index <= windows_max
+  let window_from = (window_index - 1)*window
+  let meas_mean = -99
+  meas tran meas_mean avg v(vout) from=$&window_from to=$&window_end > measures.log
+  let step_before = step_last
+  let step_last = meas_mean - mean_last
+  let mean_last = meas_mean
+  if window_index >= 4
+    if abs(step_last) < 0.5e-3
+      if abs(step_before) < 0.5e-3
+        break
+      end
+    end
+  end
+  if window_index = windows_max
+    break
+  end
+  let window_index = window_index + 1
+  let window_end = window_index*window
+  delete all
+  stop when time > $&window_end
+  resume
+end
+let t_stop = window_end
+let t_start = t_stop - 4*period
 let t_window = t_stop - window
 let t_before = t_stop - 2*window
-let time_step = period/400
-tran $&time_step $&t_stop
+let windows = window_index
 
 * MEASUREMENTS
 * Each starts at a sentinel, because a failed measure keeps its old value.
@@ -112,7 +145,7 @@ let transfer_current = 1e6*transfer_avg
 let driver_excess = driver_current - transfer_current
 let input_current = -1e6*harvester_avg
 let efficiency = 100*vout_avg*1e-6/(vin_avg*(-harvester_avg))
-print vout_mean drift duty_low duty_high high_drop low_level overlap
+print vout_mean drift windows duty_low duty_high high_drop low_level overlap
 print driver_current transfer_current driver_excess input_current efficiency
 
 .endc

@@ -73,8 +73,7 @@ the schematic unless a row says otherwise.
        Codes 0 and 15 and the chosen code are compared at 1 uA, never a fitted point. Met at tt
        and ff_hot with little room at code 15 (doc/notes/model-high-code.md); no figure at
        ss_cold, where the pump does not settle at the fit loads.
-     - ``model`` bench; rows ``model_lowest``, ``model_highest`` and ``model_chosen``; planted
-       fault ``driver_header_narrow``.
+     - ``model`` bench; rows ``model_lowest``, ``model_highest`` and ``model_chosen``.
    * - R9
      - CI time: the plan's lines add up to 61 CPU minutes, not 55.
      - low
@@ -292,9 +291,7 @@ extracted pump, unless a row says otherwise.
      - Codes 2 and 14, and I_x held at zero or above. Met with little room at tt and ff_hot
        (doc/notes/model-high-code.md). The remaining error looks like a switch resistance that
        grows with frequency, which the model's equation has no term for.
-     - row ``model_highest``; planted fault ``driver_header_narrow``, which moves the row from
-       +43.8 to +334 mV at tt but stays pending, because the row has no figure at ss_cold
-       without it.
+     - row ``model_highest`` (missed again on the resized pump, N2).
    * - M4
      - The rise from zero is not an exponential (fit error 60 to 65 mV at tt), so the model's
        time to the trip differs from the transistors'.
@@ -325,6 +322,150 @@ extracted pump, unless a row says otherwise.
      - Accepted: the setup slack is 155 ns of a 312.5 ns period, and the hold slack is 0.13 ns
        at the fast corner after the flow's hold repair.
      - ``flow`` bench, rows ``flow_setup_slack`` and ``flow_hold_slack``.
+   * - S1
+     - The pump alone is under the trip at ss_cold: from 500 Ohm bench phases the first drawn
+       core (NMOS 160 um, PMOS 20 um, 50 pF) settles at 1.115 / 1.224 / 1.273 V at codes
+       8 / 11 / 14.
+     - high
+     - The pump is resized from the recorded sweep (doc/sweep.md) and from pump-and-driver
+       runs: PMOS 40 um and 100.8 pF flying capacitors. The extraction costs about 40 mV at
+       ss_cold code 8 with the driver against 8 mV from bench phases, which ruled out 30 um and
+       75.6 pF.
+     - ``make sweep`` (doc/sweep.md); ``pump_alone`` in ``signoff/pump.toml``; rows
+       ``vout_mean`` and ``calibration_pass`` at ss_cold.
+   * - S2
+     - The pump needs phases from well under 1 kOhm at ss_cold; the 800 um pull-up at
+       L = 0.5 um behind a 600 um header let the resized pump fall to 0.60 V at code 8.
+     - high
+     - A segmented final stage: a small base segment at every code and a wide segment
+       (2500 um pull-up and header, 5000 um pull-down) that the logic clocks from code 8 up.
+       Each pull-up's n-well is on the clock with its gate's logic value, and each header's
+       n-well follows its gate through 600 kOhm (doc/notes/driver-header-well.md). At ss_cold
+       code 8 this driver gives 1.313 V where ideal 100 Ohm switches from the same input give
+       1.291 V (scratch runs, schematic pump of 30 um and 75.6 pF).
+     - rows ``driver_phase_loss`` and ``vout_mean`` at ss_cold.
+   * - S3
+     - The driver rows sample the phase at the end of its half period and never see its sag
+       under load: the first driver passed duty and level at ss_cold code 8 while the pump
+       behind it collapsed.
+     - high
+     - New bench ``phase_sag``: the pump with the driver against the same pump from ideal
+       500 Ohm switches on its own copy of the input and 2 kOhm source, so that both draw their
+       charge through the source. The project row ``driver_phase_loss`` allows the driver
+       50 mV less output than the reference.
+     - rows ``driver_phase_loss``, ``phase_sag_settled`` and ``phase_sag_reference_settled``.
+   * - S4
+     - pump_driver and code_step read their output 115 to 400 us and 150 us after a start at
+       1.30 V, before it has settled at ss_cold.
+     - high
+     - pump_driver, code_step and phase_sag run in windows until the output's mean has moved
+       less than 0.5 mV over two windows, or to 1 ms (1.2 ms below code 8), and each prints the
+       drift of its output mean over its last two windows; the project rows
+       ``driver_settled``, ``code_step_settled`` and the two phase_sag rows fail above 1 mV.
+       The model's fit runs stop on the same rule with 100 us windows and fail after 40
+       windows. top prints the drift of its window mean, and the row ``top_settled`` fails
+       above 1 mV.
+     - rows ``driver_settled``, ``code_step_settled``, ``phase_sag_settled``,
+       ``top_settled``.
+   * - Q1
+     - Start-up from zero at ss_cold code 15: a final stage that switches about 49 pF a cycle
+       costs about 0.2 V of vout at 1.6 MHz through the source.
+     - high
+     - Not closed. At code 15 the wide segment is clocked, and its gate charge is drawn from vin
+       through the 2 kOhm source. The row stays in signoff/pending with its figure.
+     - row ``startup``.
+   * - Q2
+     - With code 14 under the trip at ss_cold, the logic loops between the check, the rechecks
+       and code 15 and never raises cal_done, although lower codes pass.
+     - high
+     - The check code and the top of the search moved to code 11, at the peak of the ss_cold
+       output over code (1.313 / 1.325 / 1.322 / 1.313 / 1.300 V at codes 8 / 11 / 12 / 13 /
+       14, scratch runs). ``code_step`` now compares codes 10 and 11.
+     - rows ``code_step``, ``calibration_done``, ``calibration_pass``; ``logic`` bench.
+   * - Q3
+     - A 40 um pump PMOS buys about 55 mV at ss_cold and costs about 5 points at ff_hot.
+     - medium
+     - The driver was closed first (S2). The held wide segment still cost 4 points at ff_hot,
+       and with the extraction's 40 mV at ss_cold the pump PMOS went to 40 um all the same,
+       with 100.8 pF flying capacitors to win back a point at ff_hot.
+     - rows ``efficiency`` at ff_hot and ``vout_mean`` at ss_cold.
+   * - N1
+     - At ss_cold the base segment (codes 0 to 7) does not hold 1 uA, so the search's first
+       trial, code 5, pulls the output from 1.36 to 0.88 V. Codes 8 and 10 then fail their
+       windows while the output recovers with a time constant near a millisecond, and the
+       search ends at code 11 with the output still rising by 5.3 mV a window at the
+       measurement (top at ss_cold: 1.312 V, 42.8 %).
+     - medium
+     - Open (doc/notes/search-trial-collapse.md). The output figures at ss_cold are read
+       before they settle, and are below the settled ones.
+     - row ``top_settled`` (missed at ss_cold, signoff/pending).
+   * - N2
+     - The model cannot be fitted at ss_cold, because the base segment's fit runs at 0.9 uA
+       collapse; at tt and ff_hot the model is 65 to 97 mV low at code 15, where its input
+       current I_0 + k_f f is 14 to 18 % above the transistors'.
+     - high
+     - Six fit points instead of four meet model_lowest and model_chosen at tt and ff_hot
+       (doc/notes/model-segment-fit.md). Open at ss_cold and at code 15.
+     - rows ``function``, ``model_lowest``, ``model_highest``, ``model_chosen`` and the
+       calibration rows (signoff/pending).
+   * - N3
+     - At ss_cold the settled output peaks at code 8 (1.352 V) and falls to 1.327 V at code 11.
+     - low
+     - The check code stays 11, the highest code that holds the trip at every corner, so
+       every code from 8 to 11 passes at ss_cold and the search's premise holds; the
+       ``code_step`` row, which asks for a rise into code 11, is missed there by 15 mV.
+     - row ``code_step`` (signoff/pending).
+   * - N4
+     - At ss_cold code 15 the driver's phases do not swing: one phase stays high for 85 % of
+       the period and the other never rises, so the pump collapses and start-up from zero at
+       code 15 fails.
+     - high
+     - Open; this is Q1's case. Start-up at tt now meets 0.5 ms (0.450 ms).
+     - rows ``startup`` and the driver rows at ss_cold code 15 (signoff/pending).
+   * - N5
+     - The planted fault ``driver_header_narrow`` (wide header 25 x 10 um) was judged on
+       model_highest, which has no figure at ss_cold.
+     - medium
+     - The fault is now judged on ``driver_phase_loss``, the row built for a phase that sags
+       under load: on a patched copy at ss_cold the phase loss went from -7.9 to 149.8 mV. The
+       fault was not rerun against model_highest on this circuit.
+     - planted fault ``driver_header_narrow``; row ``driver_phase_loss``.
+   * - Q4
+     - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
+       about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.
+     - medium
+     - The headers stay ordinary DTMOS devices: each header's n-well follows its own gate
+       through 600 kOhm and is on no clock pin (doc/notes/driver-header-well.md; a header on
+       the clock's n-well collapsed ss_cold in the scratch runs). Only the pull-ups' n-wells
+       are on the clocks, and the wide segment's clocks are held below code 8. The rail's
+       power has not been measured on this circuit.
+     - not yet covered: the 1.8 V rail's power at the chosen code is not printed by any bench
+       (signoff/pending).
+   * - Q5
+     - About 4 to 5 pF hangs on each clock pin, while the benches drive it from buf_2 and the
+       flow signs off the logic against a 0.02 pF load.
+     - low
+     - Open: the clock pins' measured load is not yet in the flow's constraints.
+     - not yet covered (signoff/pending).
+   * - S5
+     - The clock pins' power from the 1.8 V rail is shown nowhere.
+     - medium
+     - Open, as Q4. A scratch run at ff_hot code 14 with the wide segment clocked showed the
+       harvester current reversed (about -19 uA): the clocked n-wells couple charge from the
+       1.8 V clocks into the input node (doc/notes/driver-rail-injection.md).
+     - not yet covered (signoff/pending).
+   * - S6
+     - No load margin: at the low codes the pump's load line has a knee just above 1 uA, so a
+       25 % load step collapses the output until recal.
+     - medium
+     - Open. On the resized pump the knee moved: at ss_cold code 6 the pump and driver
+       collapse at 0.9 uA from 1.30 V (model bench fit run, extracted pump).
+     - not yet covered (signoff/pending).
+   * - S7
+     - D7 as it stands: the chosen code at tt moves with the logic's time precision.
+     - low
+     - Open: not rerun on the resized pump and segmented driver.
+     - not yet covered (signoff/pending).
 
 Mismatch: ``pump_driver`` was run at tt, code 8, with the kit's mismatch switched on
 (MC_MM_SWITCH=1) for seeds 1 to 10, the way signoff draws the trip row's samples, and once

@@ -1,6 +1,6 @@
 """Merge the parallel MOS fingers of Magic's pump extraction into multi-finger devices.
 
-Magic writes every finger of the drawn pump as its own device, 144 in all, which doubles the CPU
+Magic writes every finger of the drawn pump as its own device, 160 in all, which doubles the CPU
 time of the whole-circuit benches against the schematic's 16. Fingers that share drain, gate,
 source, body, model and length become one device with the summed width and junction geometry and
 nf set to their count. Wiring capacitance and every other line pass through unchanged.

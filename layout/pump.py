@@ -6,14 +6,15 @@ import gdstk
 # DEVICE SIZES (um)
 NMOS_W = 160
 NMOS_NF = 16
-PMOS_W = 20
-PMOS_NF = 2
+PMOS_W = 40
+PMOS_NF = 4
 GATE_L = 0.35
 CAP_W = 30
 CAP_L = 105
-FLYING_UNITS = 8
+FLYING_UNITS = 16
 OUTPUT_UNITS = 32
 INPUT_UNITS = 16
+BANK_UNITS = 8          # units in each half row of every capacitor
 STAGES = 4
 
 # GDS LAYERS
@@ -99,8 +100,9 @@ def tap_ring(x0, y0, x1, y1, width, with_metal):
             box(MET1, x - 60, y0 + inset - 60, x + 230, y1 - inset + 60)
 
 
-def mos(x0, y0, width, fingers, nmos):
-    """One multi-finger switch with its own tap ring; gate and body join on li. Returns its columns."""
+def mos(x0, y0, width, fingers, nmos, mirrored=False):
+    """One multi-finger switch with its own tap ring; gate and body join on li. Returns its columns,
+    sources counted from the left edge, or from the right one when mirrored."""
     finger = round(width * 1000 / fingers)
     span = (fingers + 1) * SD + fingers * L
     box(DIFF, x0, y0, x0 + span, y0 + finger)
@@ -145,7 +147,9 @@ def mos(x0, y0, width, fingers, nmos):
         box(NWELL, rx0 - HOLE_MARGIN, ry0 - HOLE_MARGIN, rx1 + HOLE_MARGIN, ry1 + HOLE_MARGIN)
 
     inset = (TAP_WIDTH - 170) // 2 + 85
-    return {"sources": columns[0::2], "drains": columns[1::2], "taps": (rx0 + inset, rx1 - inset),
+    if mirrored:
+        columns.reverse()
+    return {"sources": sorted(columns[0::2]), "drains": sorted(columns[1::2]), "taps": (rx0 + inset, rx1 - inset),
             "box": (rx0, ry0, rx1, ry1), "span": span, "finger": finger}
 
 
@@ -214,8 +218,8 @@ def strip(y, name, node_out, down_to, up_to):
     label(LI_TEXT, node_out, 0, ty1 - TAP_WIDTH // 2)
 
     # the four switches, xna and xpa on the left
-    devices = {"na": mos(-nmos_x - nmos_span, y, NMOS_W, NMOS_NF, True), "nb": mos(nmos_x, y, NMOS_W, NMOS_NF, True),
-               "pa": mos(-pmos_x - pmos_span, y, PMOS_W, PMOS_NF, False), "pb": mos(pmos_x, y, PMOS_W, PMOS_NF, False)}
+    devices = {"na": mos(-nmos_x - nmos_span, y, NMOS_W, NMOS_NF, True, True), "nb": mos(nmos_x, y, NMOS_W, NMOS_NF, True),
+               "pa": mos(-pmos_x - pmos_span, y, PMOS_W, PMOS_NF, False, True), "pb": mos(pmos_x, y, PMOS_W, PMOS_NF, False)}
     for side, other in (("a", "b"), ("b", "a")):
         for kind in "np":
             bx0, by0, _, _ = devices[kind + side]["box"]
@@ -255,19 +259,25 @@ def strip(y, name, node_out, down_to, up_to):
 
 # CAPACITOR ROWS
 unit_pitch = CAP_W * 1000 + CAP_SPACE
-half_units = FLYING_UNITS
-plate_width = round(half_units * CAP_W * 1000 + (half_units - 1) * CAP_SPACE + 2 * CAP_ENCLOSURE)
 plate_x0 = CENTRE_GAP // 2
-plate_x1 = plate_x0 + plate_width
+
+
+def plate_end(units):
+    return plate_x0 + units * CAP_W * 1000 + (units - 1) * CAP_SPACE + 2 * CAP_ENCLOSURE
+
+
+plate_x1 = plate_end(BANK_UNITS)
 row_height = CAP_L * 1000 + 2 * CAP_ENCLOSURE
+flying_rows = FLYING_UNITS // BANK_UNITS
+flying_height = flying_rows * row_height + (flying_rows - 1) * CAP_SPACE
 
 
-def capacitors(y, rows, bus_on_top, joined):
-    """Capm units of both halves, rows high, with a met4 strip down each column of units and a met4 bus
-    along the top or bottom edge, split at the centre unless joined. The plate starts at y."""
+def capacitors(y, rows, units, bus_on_top, joined):
+    """Capm units of both halves, rows high and units wide, with a met4 strip down each column of units
+    and a met4 bus along the top or bottom edge, split at the centre unless joined. The plate starts at y."""
     height = rows * row_height + (rows - 1) * CAP_SPACE
     for sign in (-1, 1):
-        for n in range(half_units):
+        for n in range(units):
             x = plate_x0 + CAP_ENCLOSURE + n * unit_pitch
             x0, x1 = (x, x + CAP_W * 1000) if sign > 0 else (-x - CAP_W * 1000, -x)
             middle = (x0 + x1) // 2
@@ -279,7 +289,7 @@ def capacitors(y, rows, bus_on_top, joined):
                     cuts(VIA3, 200, 200, middle - 800, cy - 800, middle + 800, cy + 800)
             box(MET4, middle - 1200, y + 100, middle + 1200, y + height - 100)
         bus = (y + height - 3100, y + height - 100) if bus_on_top else (y + 100, y + 3100)
-        box(MET4, sign * (plate_x0 + 100), bus[0], sign * (plate_x1 - 100), bus[1])
+        box(MET4, sign * (plate_x0 + 100), bus[0], sign * (plate_end(units) - 100), bus[1])
     if joined:
         box(MET4, -plate_x0 - 100, bus[0], plate_x0 + 100, bus[1])
     return height
@@ -292,11 +302,11 @@ vss_x = outer_x + TRUNK + TRUNK_GAP
 edge_x = vss_x + TRUNK
 
 # input capacitor, vin on top, vss below
-input_rows = INPUT_UNITS // (2 * FLYING_UNITS)
-output_rows = OUTPUT_UNITS // (2 * FLYING_UNITS)
+input_rows = INPUT_UNITS // (2 * BANK_UNITS)
+output_rows = OUTPUT_UNITS // (2 * BANK_UNITS)
 y = 0
 input_y = y
-input_height = capacitors(y, input_rows, True, True)
+input_height = capacitors(y, input_rows, BANK_UNITS, True, True)
 box(MET3, -edge_x, y, edge_x, y + input_height)
 y += input_height
 
@@ -312,26 +322,26 @@ nodes = ["vin"] + [f"n{n + 1}" for n in range(STAGES - 1)] + ["vout"]
 trunk_y0 = bus_y - 2000
 for number, name in enumerate(stage_names):
     cap_y = y + strip_y1 + ROW_GAP
-    next_y = cap_y + row_height + ROW_GAP - strip_y0
-    up_to = next_y + track_in + 200 if number < STAGES - 1 else cap_y + row_height + ROW_GAP // 2
+    next_y = cap_y + flying_height + ROW_GAP - strip_y0
+    up_to = next_y + track_in + 200 if number < STAGES - 1 else cap_y + flying_height + ROW_GAP // 2
     strip(y, name, nodes[number + 1], vin_stack_y if number == 0 else y + track_in - 200, up_to)
-    capacitors(cap_y, 1, False, False)
+    capacitors(cap_y, flying_rows, BANK_UNITS, False, False)
     for sign in (-1, 1):
-        box(MET3, sign * plate_x0, cap_y, sign * plate_x1, cap_y + row_height)
+        box(MET3, sign * plate_x0, cap_y, sign * plate_x1, cap_y + flying_height)
         box(MET4, sign * (stack_x - 1000), y + track_drain - 600, sign * (stack_x + 1000), cap_y + 1000)
 
     # stages 1 and 3 take a from phi1 through the outer trunks, stages 2 and 4 from phi2 through the inner ones
     if number % 2 == 0:
         for sign in (-1, 1):
-            box(MET3, sign * plate_x1, cap_y, sign * (plate_x1 + 1000), cap_y + row_height)
-            box(MET2, sign * plate_x1, cap_y + 2000, sign * (outer_x + TRUNK), cap_y + row_height - 2000)
-            cuts(VIA2, 200, 200, sign * (plate_x1 + 100), cap_y + 2100, sign * (plate_x1 + 900), cap_y + row_height - 2100)
-            cuts(VIA2, 200, 200, sign * (outer_x + 200), cap_y + 2100, sign * (outer_x + TRUNK - 200), cap_y + row_height - 2100)
+            box(MET3, sign * plate_x1, cap_y, sign * (plate_x1 + 1000), cap_y + flying_height)
+            box(MET2, sign * plate_x1, cap_y + 2000, sign * (outer_x + TRUNK), cap_y + flying_height - 2000)
+            cuts(VIA2, 200, 200, sign * (plate_x1 + 100), cap_y + 2100, sign * (plate_x1 + 900), cap_y + flying_height - 2100)
+            cuts(VIA2, 200, 200, sign * (outer_x + 200), cap_y + 2100, sign * (outer_x + TRUNK - 200), cap_y + flying_height - 2100)
     else:
         for sign in (-1, 1):
-            box(MET3, sign * plate_x1, cap_y, sign * inner_x, cap_y + row_height)
+            box(MET3, sign * plate_x1, cap_y, sign * inner_x, cap_y + flying_height)
     y = next_y
-trunk_y1 = cap_y + row_height
+trunk_y1 = cap_y + flying_height
 
 # phase trunks: phi1 outer left and inner right, phi2 the mirror
 for sign in (-1, 1):
@@ -352,12 +362,12 @@ cuts(VIA1, 150, 170, -300, vin_stack_y - 300, 300, vin_stack_y + 300)
 pin(MET4, "vin", 0, input_y + input_height - 1600)
 
 # output capacitor above the last stage
-output_y = cap_y + row_height + ROW_GAP
+output_y = cap_y + flying_height + ROW_GAP
 vout_stack_y = output_y - ROW_GAP // 2
 stack_2_to_4(0, vout_stack_y)
 box(MET1, -400, vout_stack_y - 400, 400, vout_stack_y + 400)
 cuts(VIA1, 150, 170, -300, vout_stack_y - 300, 300, vout_stack_y + 300)
-output_height = capacitors(output_y, output_rows, False, True)
+output_height = capacitors(output_y, output_rows, BANK_UNITS, False, True)
 box(MET3, -edge_x, output_y, edge_x, output_y + output_height)
 box(MET4, -1500, vout_stack_y - 600, 1500, output_y + 1000)
 pin(MET4, "vout", 0, output_y + 1600)

@@ -13,6 +13,10 @@ module aegboost_ctrl (
     input  logic       cmp_out,
     output logic       clk_pump,
     output logic       clk_pump_n,
+    output logic       clk_wide_up,
+    output logic       clk_wide_up_n,
+    output logic       clk_wide_down,
+    output logic       clk_wide_down_n,
     output logic       sense_en_n,
     output logic       cmp_clk,
     output logic [3:0] code,
@@ -26,16 +30,17 @@ module aegboost_ctrl (
   localparam int unsigned WINDOW = 32;
   localparam int unsigned STROBE = 30;
   localparam int unsigned SAMPLE = 31;
-  localparam int unsigned RECHECKS = 3;   // short code 14 checks after a failed long one
+  localparam int unsigned RECHECKS = 3;   // short code 11 checks after a failed long one
 
-  localparam logic [3:0] CODE_CHECK = 4'd14;
+  localparam logic [3:0] CODE_CHECK = 4'd11;
   localparam logic [3:0] CODE_TOP = 4'd15;
+  localparam logic [3:0] CODE_WIDE = 4'd8;  // lowest code that runs the driver's wide segment
 
   typedef enum logic [2:0] {
-    CHECK,   // code 14, long wait
-    RECHECK, // code 14, short wait
+    CHECK,   // code 11, long wait
+    RECHECK, // code 11, short wait
     TOP,     // code 15, short wait
-    SEARCH,  // binary search over 0..14
+    SEARCH,  // binary search over 0..11
     DONE,
     MANUAL
   } state_t;
@@ -92,7 +97,7 @@ module aegboost_ctrl (
   logic [3:0]  low;
   logic [3:0]  high;
   logic        verdict;
-  logic        top_passed;    // code 15 passed once since the last code 14 pass
+  logic        top_passed;    // code 15 passed once since the last code 11 pass
 
   logic [3:0] next_low;
   logic [3:0] next_high;
@@ -184,8 +189,8 @@ module aegboost_ctrl (
               code  <= CODE_TOP;
             end
 
-          // A first pass at code 15 can mean the input arrived during the code 14
-          // wait, so code 14 is tried again and code 15 is kept only on a second pass.
+          // A first pass at code 15 can mean the input arrived during the code 11
+          // wait, so code 11 is tried again and code 15 is kept only on a second pass.
           TOP:
             if (verdict && top_passed) begin
               state    <= DONE;
@@ -221,15 +226,29 @@ module aegboost_ctrl (
   // waits for the next half-period boundary and never cuts a pulse short.
   // The driver's two phase chains each take one of a registered complementary
   // pair, so both phases switch on the same reference edge.
+  // The wide segment's enable is taken from the same code at the same boundary,
+  // so the segment joins or leaves only where a half period starts.
+  logic wide_on;
+
+  assign wide_on = code >= CODE_WIDE;
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
-      clk_pump   <= 1'b0;
-      clk_pump_n <= 1'b1;
-      half_count <= '0;
+      clk_pump        <= 1'b0;
+      clk_pump_n      <= 1'b1;
+      clk_wide_up     <= 1'b0;
+      clk_wide_up_n   <= 1'b0;
+      clk_wide_down   <= 1'b1;
+      clk_wide_down_n <= 1'b1;
+      half_count      <= '0;
     end else if (half_count == '0) begin
-      clk_pump   <= ~clk_pump;
-      clk_pump_n <= clk_pump;
-      half_count <= 4'd15 - code;
+      clk_pump        <= ~clk_pump;
+      clk_pump_n      <= clk_pump;
+      clk_wide_up     <= wide_on & ~clk_pump;
+      clk_wide_up_n   <= wide_on & clk_pump;
+      clk_wide_down   <= ~wide_on | ~clk_pump;
+      clk_wide_down_n <= ~wide_on | clk_pump;
+      half_count      <= 4'd15 - code;
     end else begin
       half_count <= half_count - 4'd1;
     end

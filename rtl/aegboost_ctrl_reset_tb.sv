@@ -26,6 +26,10 @@ module aegboost_ctrl_reset_tb;
   // DEFINED INPUTS
   wire       defined_pump;
   wire       defined_pump_n;
+  wire       defined_wide_up;
+  wire       defined_wide_up_n;
+  wire       defined_wide_down;
+  wire       defined_wide_down_n;
   wire       defined_sense_n;
   wire       defined_strobe;
   wire [3:0] defined_code;
@@ -33,19 +37,23 @@ module aegboost_ctrl_reset_tb;
   wire       defined_no_pass;
 
   aegboost_ctrl defined (
-      .clk_ref    (clk_ref),
-      .rst_n      (rst_n),
-      .recal      (1'b0),
-      .manual     (1'b0),
-      .code_manual(4'd0),
-      .cmp_out    (1'b0),
-      .clk_pump   (defined_pump),
-      .clk_pump_n (defined_pump_n),
-      .sense_en_n (defined_sense_n),
-      .cmp_clk    (defined_strobe),
-      .code       (defined_code),
-      .cal_done   (defined_done),
-      .no_pass    (defined_no_pass)
+      .clk_ref        (clk_ref),
+      .rst_n          (rst_n),
+      .recal          (1'b0),
+      .manual         (1'b0),
+      .code_manual    (4'd0),
+      .cmp_out        (1'b0),
+      .clk_pump       (defined_pump),
+      .clk_pump_n     (defined_pump_n),
+      .clk_wide_up    (defined_wide_up),
+      .clk_wide_up_n  (defined_wide_up_n),
+      .clk_wide_down  (defined_wide_down),
+      .clk_wide_down_n(defined_wide_down_n),
+      .sense_en_n     (defined_sense_n),
+      .cmp_clk        (defined_strobe),
+      .code           (defined_code),
+      .cal_done       (defined_done),
+      .no_pass        (defined_no_pass)
   );
 
   // UNKNOWN INPUTS
@@ -56,6 +64,10 @@ module aegboost_ctrl_reset_tb;
   logic       cmp_out = 1'bx;
   wire        unknown_pump;
   wire        unknown_pump_n;
+  wire        unknown_wide_up;
+  wire        unknown_wide_up_n;
+  wire        unknown_wide_down;
+  wire        unknown_wide_down_n;
   wire        unknown_sense_n;
   wire        unknown_strobe;
   wire  [3:0] unknown_code;
@@ -63,24 +75,28 @@ module aegboost_ctrl_reset_tb;
   wire        unknown_no_pass;
 
   aegboost_ctrl unknown (
-      .clk_ref    (clk_ref),
-      .rst_n      (rst_n),
-      .recal      (recal),
-      .manual     (manual),
-      .code_manual(code_manual),
-      .cmp_out    (cmp_out),
-      .clk_pump   (unknown_pump),
-      .clk_pump_n (unknown_pump_n),
-      .sense_en_n (unknown_sense_n),
-      .cmp_clk    (unknown_strobe),
-      .code       (unknown_code),
-      .cal_done   (unknown_done),
-      .no_pass    (unknown_no_pass)
+      .clk_ref        (clk_ref),
+      .rst_n          (rst_n),
+      .recal          (recal),
+      .manual         (manual),
+      .code_manual    (code_manual),
+      .cmp_out        (cmp_out),
+      .clk_pump       (unknown_pump),
+      .clk_pump_n     (unknown_pump_n),
+      .clk_wide_up    (unknown_wide_up),
+      .clk_wide_up_n  (unknown_wide_up_n),
+      .clk_wide_down  (unknown_wide_down),
+      .clk_wide_down_n(unknown_wide_down_n),
+      .sense_en_n     (unknown_sense_n),
+      .cmp_clk        (unknown_strobe),
+      .code           (unknown_code),
+      .cal_done       (unknown_done),
+      .no_pass        (unknown_no_pass)
   );
 
   // CHECKS
   // Each output bit that is ever X or Z counts once for each instance.
-  localparam int BITS = 10;
+  localparam int BITS = 14;
 
   int unknown_outputs = 0;
   int checks = 0;
@@ -91,13 +107,17 @@ module aegboost_ctrl_reset_tb;
     case (index)
       0:       return "clk_pump";
       1:       return "clk_pump_n";
-      2:       return "sense_en_n";
-      3:       return "cmp_clk";
-      4:       return "code[3]";
-      5:       return "code[2]";
-      6:       return "code[1]";
-      7:       return "code[0]";
-      8:       return "cal_done";
+      2:       return "clk_wide_up";
+      3:       return "clk_wide_up_n";
+      4:       return "clk_wide_down";
+      5:       return "clk_wide_down_n";
+      6:       return "sense_en_n";
+      7:       return "cmp_clk";
+      8:       return "code[3]";
+      9:       return "code[2]";
+      10:      return "code[1]";
+      11:      return "code[0]";
+      12:      return "cal_done";
       default: return "no_pass";
     endcase
   endfunction
@@ -117,10 +137,12 @@ module aegboost_ctrl_reset_tb;
   endtask
 
   task automatic check_all(input string when);
-    check_bits("defined_inputs", {defined_pump, defined_pump_n, defined_sense_n, defined_strobe, defined_code,
-                                  defined_done, defined_no_pass}, defined_seen, when);
-    check_bits("unknown_inputs", {unknown_pump, unknown_pump_n, unknown_sense_n, unknown_strobe, unknown_code,
-                                  unknown_done, unknown_no_pass}, unknown_seen, when);
+    check_bits("defined_inputs", {defined_pump, defined_pump_n, defined_wide_up, defined_wide_up_n,
+                                  defined_wide_down, defined_wide_down_n, defined_sense_n, defined_strobe,
+                                  defined_code, defined_done, defined_no_pass}, defined_seen, when);
+    check_bits("unknown_inputs", {unknown_pump, unknown_pump_n, unknown_wide_up, unknown_wide_up_n,
+                                  unknown_wide_down, unknown_wide_down_n, unknown_sense_n, unknown_strobe,
+                                  unknown_code, unknown_done, unknown_no_pass}, unknown_seen, when);
   endtask
 
   initial begin

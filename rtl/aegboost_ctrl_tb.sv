@@ -9,9 +9,11 @@ module aegboost_ctrl_tb;
   localparam int     WAIT_LONG = 1500;
   localparam int     WAIT_SHORT = 256;
   localparam int     RESTART_SLACK = 4;        // synchronizer and edge detector after rst_n, recal or manual
+  localparam int     CODE_CHECK = 11;          // check, rechecks and top of the search
+  localparam int     CODE_WIDE = 8;            // lowest code that runs the driver's wide segment
   localparam longint CASE_CYCLES = 12_000;     // input applied to cal_done, with margin
   localparam longint IDLE_CYCLES = 2_000;
-  localparam longint NONE_CYCLES = 9_000;      // three rounds of checks at codes 14 and 15
+  localparam longint NONE_CYCLES = 9_000;      // three rounds of checks at codes 11 and 15
   localparam longint BENCH_CYCLES = 1_000_000;
 
   // REFERENCE CLOCK
@@ -43,6 +45,10 @@ module aegboost_ctrl_tb;
   wire        cmp_out;
   wire        clk_pump;
   wire        clk_pump_n;
+  wire        clk_wide_up;
+  wire        clk_wide_up_n;
+  wire        clk_wide_down;
+  wire        clk_wide_down_n;
   wire        sense_en_n;
   wire        cmp_clk;
   wire  [3:0] code;
@@ -71,19 +77,19 @@ module aegboost_ctrl_tb;
 
   // MODEL CORNERS
   // These sets are chosen to reach each outcome of the search over the four input levels (lowest
-  // passing code low, in the middle, at 14, only code 15 passing, none passing), not fitted to
+  // passing code low, in the middle, at 11, only code 15 passing, none passing), not fitted to
   // transistors. Each keeps its strobe levels rising with the code and clear of the trip by 8 mV or more.
   localparam int CORNERS = 5;
   string corner_name;
 
   task automatic use_corner(input int index);
     case (index)
-      //                name       alpha r_on   i_x     i_0     k_f    t_delay tau_start v_trip
-      0:       set_model("low",     0.97, 1.5e3, 20e-9,  0.5e-6, 1e-12, 20e-6,  100e-6,   1.070);
-      1:       set_model("middle",  0.95, 2.0e3, 50e-9,  1.0e-6, 2e-12, 50e-6,  200e-6,   1.345);
-      2:       set_model("at_14",   0.92, 2.5e3, 80e-9,  1.5e-6, 2e-12, 100e-6, 150e-6,   1.705);
-      3:       set_model("only_15", 0.90, 1.0e3, 100e-9, 1.5e-6, 1e-12, 30e-6,  250e-6,   1.940);
-      default: set_model("none",    0.85, 3.0e3, 150e-9, 2.0e-6, 3e-12, 50e-6,  200e-6,   1.850);
+      //                name       alpha r_on   i_x     i_0     k_f      t_delay tau_start v_trip
+      0:       set_model("low",     0.97, 1.5e3, 20e-9,  0.5e-6, 1e-12,   20e-6,  100e-6,   1.070);
+      1:       set_model("middle",  0.95, 2.0e3, 400e-9, 1.0e-6, 1e-12,   50e-6,  200e-6,   1.392);
+      2:       set_model("at_11",   0.92, 2.5e3, 400e-9, 1.5e-6, 1e-12,   100e-6, 150e-6,   1.917);
+      3:       set_model("only_15", 0.90, 1.0e3, 800e-9, 1.5e-6, 0.5e-12, 30e-6,  250e-6,   1.9495);
+      default: set_model("none",    0.85, 3.0e3, 150e-9, 2.0e-6, 1e-12,   50e-6,  200e-6,   1.861);
     endcase
   endtask
 
@@ -141,13 +147,15 @@ module aegboost_ctrl_tb;
   endfunction
 
   // OUTCOMES
-  localparam int OUTCOMES = 6;
+  localparam int OUTCOMES = 7;
 
   function automatic int outcome(input int lowest);
     if (lowest <= 4) return 0;
-    if (lowest <= 10) return 1;
-    if (lowest <= 13) return 2;
-    return lowest - 11;
+    if (lowest <= 8) return 1;
+    if (lowest < CODE_CHECK) return 2;
+    if (lowest == CODE_CHECK) return 3;
+    if (lowest < 15) return 4;
+    return lowest - 10;
   endfunction
 
   function automatic string outcome_text(input int index);
@@ -155,10 +163,16 @@ module aegboost_ctrl_tb;
       0:       return "low";
       1:       return "middle";
       2:       return "high";
-      3:       return "at_14";
-      4:       return "only_15";
+      3:       return "at_11";
+      4:       return "above_11";
+      5:       return "only_15";
       default: return "none";
     endcase
+  endfunction
+
+  // A lowest passing code above the check fails every check, so the logic settles on code 15.
+  function automatic int final_code(input int lowest);
+    return (lowest > CODE_CHECK && lowest < 15) ? 15 : lowest;
   endfunction
 
   // REFERENCE SEARCH
@@ -168,7 +182,7 @@ module aegboost_ctrl_tb;
   int     trial;            // code of the next window, or the final code
   int     low;
   int     high;
-  int     rechecks;         // short code 14 checks since the long one
+  int     rechecks;         // short code 11 checks since the long one
   bit     top_passed;
   bit     expect_no_pass;
   longint since;            // reference edge from which the next wait counts
@@ -181,7 +195,7 @@ module aegboost_ctrl_tb;
 
   task automatic expect_restart();
     step           = CHECK;
-    trial          = 14;
+    trial          = CODE_CHECK;
     rechecks       = 0;
     top_passed     = 1'b0;
     expect_no_pass = 1'b0;
@@ -219,7 +233,7 @@ module aegboost_ctrl_tb;
   // that leaves no_pass high and cal_done low with no earlier code 15 pass to tell it by (-1).
   function automatic int verdict_taken(input step_t s, input bit no_pass_before);
     case (s)
-      CHECK, RECHECK: return (code != 4'd14 && code != 4'd15);
+      CHECK, RECHECK: return (int'(code) != CODE_CHECK && code != 4'd15);
       SEARCH:         return cal_done ? (int'(code) == trial) : (int'(code) < trial);
       TOP: begin
         if (cal_done) return 1;
@@ -252,8 +266,8 @@ module aegboost_ctrl_tb;
         if (pass) begin
           step       = SEARCH;
           low        = 0;
-          high       = 14;
-          trial      = 7;
+          high       = CODE_CHECK;
+          trial      = CODE_CHECK / 2;
           top_passed = 1'b0;
         end else if (step == CHECK) begin
           step     = RECHECK;
@@ -272,7 +286,7 @@ module aegboost_ctrl_tb;
           expect_no_pass = 1'b0;
         end else begin
           step       = CHECK;
-          trial      = 14;
+          trial      = CODE_CHECK;
           top_passed = pass;
           if (!pass) expect_no_pass = 1'b1;
         end
@@ -325,6 +339,41 @@ module aegboost_ctrl_tb;
     return "";
   endfunction
 
+  // WIDE SEGMENT
+  // A pump edge starts a half period at the code held before that edge, which is the code the
+  // divider loaded. From that edge the wide clocks follow the pump pair at code 8 and above, and
+  // are held with the up pair low and the down pair high below it, in reset and before the first edge.
+  int divider_code = -1;  // code of the running pump half period, -1 before the first one
+  bit wide_broken;        // a wide clock left its rule, which is then no longer followed
+
+  task automatic check_wide();
+    bit   wide;
+    logic expected[4];
+    logic seen[4];
+    wide = divider_code >= CODE_WIDE;
+    expected = '{wide ? clk_pump : 1'b0, wide ? clk_pump_n : 1'b0, wide ? clk_pump : 1'b1,
+                 wide ? clk_pump_n : 1'b1};
+    seen = '{clk_wide_up, clk_wide_up_n, clk_wide_down, clk_wide_down_n};
+    foreach (seen[i]) begin
+      if (seen[i] === expected[i]) check(1'b1, "");
+      else begin
+        wide_broken = 1'b1;
+        check(1'b0, $sformatf({"%s %b at cycle %0d, expected %b with the divider at code %0d; ",
+                               "the wide clocks are not followed for the rest of the case"},
+                              wide_text(i), seen[i], cycle, expected[i], divider_code));
+      end
+    end
+  endtask
+
+  function automatic string wide_text(input int index);
+    case (index)
+      0:       return "clk_wide_up";
+      1:       return "clk_wide_up_n";
+      2:       return "clk_wide_down";
+      default: return "clk_wide_down_n";
+    endcase
+  endfunction
+
   // MONITOR
   // Outputs are read at the falling reference edge, so a change on rising edge N is seen at cycle N.
   bit     watching = 1'b0;
@@ -338,6 +387,7 @@ module aegboost_ctrl_tb;
   logic   last_pump = 1'b0;
   logic   last_no_pass = 1'b0;
   logic   last_done = 1'b0;
+  logic [3:0] last_code;
   int     windows;
   bit     done_seen;
 
@@ -394,17 +444,23 @@ module aegboost_ctrl_tb;
         if (expected_code == 16)
           check(1'b0, $sformatf("cal_done rose at code %0d, though no code passes when settled", code));
         else
-          check(int'(code) === expected_code,
-                $sformatf("cal_done rose at code %0d, expected %0d, the lowest whose settled strobe level is above the trip",
-                          code, expected_code));
+          check(int'(code) === final_code(expected_code),
+                $sformatf("cal_done rose at code %0d, expected %0d from %0d, the lowest whose settled strobe level is above the trip",
+                          code, final_code(expected_code), expected_code));
       end
     end
+
+    // wide segment, at every edge in and after reset
+    if (rst_n === 1'b0) divider_code = -1;
+    else if (clk_pump !== last_pump) divider_code = int'(last_code);
+    if (!wide_broken) check_wide();
 
     last_sense   = sense_en_n;
     last_strobe  = cmp_clk;
     last_pump    = clk_pump;
     last_no_pass = no_pass;
     last_done    = cal_done;
+    last_code    = code;
   end
 
   // late input
@@ -437,6 +493,7 @@ module aegboost_ctrl_tb;
     model.vout = 0.0;
     use_corner(corner);
     case_name = name;
+    wide_broken = 1'b0;
     expected_code = lowest_passing(level);
     done_seen = 1'b0;
     trials = "";
@@ -477,7 +534,8 @@ module aegboost_ctrl_tb;
             $sformatf("no code passes, but cal_done %b no_pass %b after %0d windows", cal_done, no_pass, windows));
     end else begin
       wait_done(limit);
-      check(done_seen, $sformatf("cal_done did not rise within %0d cycles, expected code %0d", limit, expected_code));
+      check(done_seen, $sformatf("cal_done did not rise within %0d cycles, expected code %0d", limit,
+                                 final_code(expected_code)));
       if (done_seen) begin
         windows_at_done = windows;
         cycles(IDLE_CYCLES);
@@ -492,8 +550,8 @@ module aegboost_ctrl_tb;
     expect_restart();
     done_seen = 1'b0;
     cycles(RESTART_SLACK);
-    check(cal_done === 1'b0 && code === 4'd14, $sformatf("after recal: cal_done %b code %0d, expected 0 and 14",
-                                                       cal_done, code));
+    check(cal_done === 1'b0 && int'(code) === CODE_CHECK,
+          $sformatf("after recal: cal_done %b code %0d, expected 0 and %0d", cal_done, code, CODE_CHECK));
     cycles(16);
     recal = 1'b0;
   endtask
@@ -519,7 +577,7 @@ module aegboost_ctrl_tb;
       end
     case_name = "corners";
     for (int index = 0; index < OUTCOMES; index++)
-      if (outcome_text(index) != "high")
+      if (outcome_text(index) != "high" && outcome_text(index) != "above_11")
         check(reached[index], $sformatf("no corner reaches the outcome %s", outcome_text(index)));
 
     // input after reset
@@ -528,9 +586,9 @@ module aegboost_ctrl_tb;
       finish_calibration(longint'(delays[i] / REF_PERIOD) + CASE_CYCLES);
       end_case(0.35);
     end
-    begin_case("late_2500us_at_14", 2, 0.40, 2.5e-3, 1'b0, 4'd0);
+    begin_case("late_2500us_at_11", 2, 0.45, 2.5e-3, 1'b0, 4'd0);
     finish_calibration(longint'(2.5e-3 / REF_PERIOD) + CASE_CYCLES);
-    end_case(0.40);
+    end_case(0.45);
 
     // slow start
     foreach (starts[i]) begin
@@ -574,6 +632,11 @@ module aegboost_ctrl_tb;
     held = code;
     cycles(5000);
     check(code === held && windows == 0, $sformatf("manual: code %0d and %0d windows in 5000 cycles", code, windows));
+    // lowest code with the wide segment
+    code_manual = 4'd8;
+    cycles(100);
+    check(code === 4'd8 && windows == 0, $sformatf("manual: code %0d and %0d windows after code_manual 8", code,
+                                                  windows));
     manual = 1'b0;
     expect_restart();
     finish_calibration(CASE_CYCLES);
@@ -581,8 +644,9 @@ module aegboost_ctrl_tb;
 
     // manual in the search stops it, and leaving it restarts
     begin_case("manual_search", 1, 0.35, 0.0, 1'b0, 4'd0);
-    for (int i = 0; i < CASE_CYCLES && windows < 2; i++) cycles(1);
+    for (int i = 0; i < CASE_CYCLES && !(step == SEARCH && in_window); i++) cycles(1);
     cycles(500);
+    check(step == SEARCH, $sformatf("manual came in the %s, not in the search", step_text(step)));
     manual = 1'b1;
     code_manual = 4'd12;
     expect_manual();
@@ -609,7 +673,7 @@ module aegboost_ctrl_tb;
     finish_calibration(CASE_CYCLES);
     end_case(0.30);
 
-    // Code 15 passes, then fails once with the trip raised: the logic must go back to code 14 with
+    // Code 15 passes, then fails once with the trip raised: the logic must go back to code 11 with
     // no_pass set, and keep code 15 only after two later passes in a row.
     begin_case("top_pass_fail", 3, 0.45, 0.0, 1'b0, 4'd0);
     first_pass_seen = 1'b0;
@@ -617,16 +681,16 @@ module aegboost_ctrl_tb;
       cycles(1);
       if (step == CHECK && top_passed && !first_pass_seen) begin
         first_pass_seen = 1'b1;
-        check(code === 4'd14 && cal_done === 1'b0, $sformatf("after a first code 15 pass: code %0d cal_done %b",
-                                                             code, cal_done));
+        check(int'(code) === CODE_CHECK && cal_done === 1'b0,
+              $sformatf("after a first code 15 pass: code %0d cal_done %b", code, cal_done));
       end
     end
     check(step == TOP && top_passed, "no second code 15 check after a first pass");
     model.v_trip = 2.5;
     for (int i = 0; i < CASE_CYCLES && step == TOP; i++) cycles(1);
-    check(code === 4'd14 && cal_done === 1'b0 && no_pass === 1'b1,
-          $sformatf("after a code 15 pass and a fail: code %0d cal_done %b no_pass %b, expected 14, 0 and 1",
-                    code, cal_done, no_pass));
+    check(int'(code) === CODE_CHECK && cal_done === 1'b0 && no_pass === 1'b1,
+          $sformatf("after a code 15 pass and a fail: code %0d cal_done %b no_pass %b, expected %0d, 0 and 1",
+                    code, cal_done, no_pass, CODE_CHECK));
     use_corner(3);
     finish_calibration(2 * CASE_CYCLES);
     end_case(0.45);

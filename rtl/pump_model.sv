@@ -16,24 +16,34 @@ module pump_model (
 
   // DESIGN VALUES
   localparam int  STAGES = 4;
+  localparam int  CODE_WIDE = 8;        // lowest code that clocks the driver's wide segment
   localparam real F_REF = 3.2e6;
-  localparam real C_FLY = 50e-12;
-  localparam real C_OUT = 200e-12;
+  localparam real C_FLY = 100.8e-12;
+  localparam real C_OUT = 201.6e-12;
   localparam real R_SOURCE = 2e3;
   localparam real SETTLED_BAND = 0.05;  // end of the start-up, as a share of the settled output
 
   // FITTED AT EACH CORNER
   // Defaults are placeholders of the right size; every run passes the fitted set as plusargs.
   real alpha = 0.95;        // stage gain on the phase swing
-  real r_on = 5e3;          // switch resistance of one transfer, ohm
+  real r_on = 5e3;          // switch resistance of one transfer, base segment, ohm
   real i_x = 50e-9;         // stage loss, leakage and junction current, A
-  real i_0 = 1e-6;          // driver and pump input current at zero frequency, A
-  real k_f = 10e-12;        // driver input current per hertz of pump clock, A/Hz
+  real i_0 = 1e-6;          // driver and pump input current at zero frequency, base segment, A
+  real k_f = 10e-12;        // driver input current per hertz of pump clock, base segment, A/Hz
   real t_delay = 50e-6;     // input applied to the first rise of the output, s
-  real tau_start = 200e-6;  // time constant of the rise from zero at code 14, s
+  real tau_start = 200e-6;  // time constant of the rise from zero at the check code, s
   real v_trip = 1.30;       // comparator trip referred to the output, V
   real r_divider = 10e6;    // sense divider, top to ground, ohm
   real v_start = -1.0;      // output at time zero, started and following the code; negative for zero
+
+  // The wide segment's values hold from CODE_WIDE up. One that is not given follows its base value,
+  // also where a bench sets the base value later by name.
+  real r_on_wide = 0.0;
+  real i_0_wide = 0.0;
+  real k_f_wide = 0.0;
+  bit  r_on_wide_given = 1'b0;
+  bit  i_0_wide_given = 1'b0;
+  bit  k_f_wide_given = 1'b0;
 
   initial begin
     void'($value$plusargs("alpha=%f", alpha));
@@ -46,6 +56,9 @@ module pump_model (
     void'($value$plusargs("v_trip=%f", v_trip));
     void'($value$plusargs("r_divider=%f", r_divider));
     void'($value$plusargs("v_start=%f", v_start));
+    r_on_wide_given = $value$plusargs("r_on_wide=%f", r_on_wide) != 0;
+    i_0_wide_given  = $value$plusargs("i_0_wide=%f", i_0_wide) != 0;
+    k_f_wide_given  = $value$plusargs("k_f_wide=%f", k_f_wide) != 0;
   end
 
   // EQUATIONS
@@ -57,18 +70,39 @@ module pump_model (
     return F_REF / (2.0 * (16 - setting));
   endfunction
 
+  function automatic bit wide(input logic [3:0] setting);
+    return setting >= CODE_WIDE;
+  endfunction
+
+  function automatic real switch_resistance(input logic [3:0] setting);
+    return (wide(setting) && r_on_wide_given) ? r_on_wide : r_on;
+  endfunction
+
+  // input current beyond the transfer, I_0 + k_f f, of the segments that run at the setting
+  function automatic real idle_current(input logic [3:0] setting);
+    real zero_hz;
+    real per_hz;
+    zero_hz = (wide(setting) && i_0_wide_given) ? i_0_wide : i_0;
+    per_hz = (wide(setting) && k_f_wide_given) ? k_f_wide : k_f;
+    return zero_hz + per_hz * pump_hz(setting);
+  endfunction
+
   // half the equivalent resistance of a flying capacitor, incomplete transfer included
   function automatic real r_eq_half(input logic [3:0] setting);
     real f;
     f = pump_hz(setting);
-    return coth(1.0 / (4.0 * f * r_on * C_FLY)) / (2.0 * f * C_FLY);
+    return coth(1.0 / (4.0 * f * switch_resistance(setting) * C_FLY)) / (2.0 * f * C_FLY);
+  endfunction
+
+  function automatic real input_current(input logic [3:0] setting, input real load);
+    return (STAGES + 1) * load + idle_current(setting);
   endfunction
 
   function automatic real input_level(input real source, input logic [3:0] setting, input real load);
-    real i_in;
+    real v_in;
     if (source <= 0.0) return 0.0;
-    i_in = (STAGES + 1) * load + i_0 + k_f * pump_hz(setting);
-    return (source - R_SOURCE * i_in > 0.0) ? source - R_SOURCE * i_in : 0.0;
+    v_in = source - R_SOURCE * input_current(setting, load);
+    return (v_in > 0.0) ? v_in : 0.0;
   endfunction
 
   function automatic real settled(input real source, input logic [3:0] setting, input real load);
@@ -76,13 +110,13 @@ module pump_model (
     real v_out;
     v_in = input_level(source, setting, load);
     if (v_in <= 0.0) return 0.0;
-    v_out = v_in + STAGES * (alpha * v_in - (load + i_x) * (r_on + r_eq_half(setting)));
+    v_out = v_in + STAGES * (alpha * v_in - (load + i_x) * (switch_resistance(setting) + r_eq_half(setting)));
     return (v_out > 0.0) ? v_out : 0.0;
   endfunction
 
   // the pump's own output time constant, N C_out (R_on + R_eq/2)
   function automatic real pump_tau(input logic [3:0] setting);
-    return STAGES * C_OUT * (r_on + r_eq_half(setting));
+    return STAGES * C_OUT * (switch_resistance(setting) + r_eq_half(setting));
   endfunction
 
   // The strobe comes at the end of a pump half period, where the output is lowest.

@@ -28,6 +28,10 @@ module pump_model_tb;
   logic       cmp_out;
   logic       clk_pump;
   logic       clk_pump_n;
+  logic       clk_wide_up;
+  logic       clk_wide_up_n;
+  logic       clk_wide_down;
+  logic       clk_wide_down_n;
   logic       sense_en_n;
   logic       cmp_clk;
   logic [3:0] code;
@@ -39,7 +43,8 @@ module pump_model_tb;
 
   aegboost_ctrl ctrl (
       .clk_ref, .rst_n, .recal(1'b0), .manual(1'b0), .code_manual(4'd0), .cmp_out,
-      .clk_pump, .clk_pump_n, .sense_en_n, .cmp_clk, .code, .cal_done, .no_pass
+      .clk_pump, .clk_pump_n, .clk_wide_up, .clk_wide_up_n, .clk_wide_down, .clk_wide_down_n,
+      .sense_en_n, .cmp_clk, .code, .cal_done, .no_pass
   );
 
   pump_model model (

@@ -5,18 +5,22 @@ import pytest
 
 from aegboost import fit, model
 
-TRUE = fit.Model(alpha=0.93, r_on=42e3, i_x=60e-9, i_0=1.8e-6, k_f=11e-12, v_trip=1.31)
+TRUE = fit.Model(alpha=0.93, r_on=42e3, i_x=60e-9, i_0=1.8e-6, k_f=11e-12, v_trip=1.31,
+                 r_on_wide=9e3, i_0_wide=3.1e-6, k_f_wide=16e-12)
 SOURCE = 0.35
 
 
-def points_of(truth, codes=fit.FIT_CODES, loads=fit.FIT_LOADS):
+def points_of(truth, pairs=fit.FIT_POINTS):
     points = []
-    for code in codes:
-        for load in loads:
-            vin = fit.input_level(truth, SOURCE, code, load)
-            i_in = (fit.STAGES + 1) * load + truth.i_0 + truth.k_f * fit.pump_hz(code)
-            points.append(fit.Settled(code, load, fit.settled_output(truth, SOURCE, code, load), vin, i_in, 0.0))
+    for code, load in pairs:
+        vin = fit.input_level(truth, SOURCE, code, load)
+        i_in = fit.input_current(truth, code, load)
+        points.append(fit.Settled(code, load, fit.settled_output(truth, SOURCE, code, load), vin, i_in, 0.0))
     return points
+
+
+def with_values(**values):
+    return fit.Model(**{**TRUE.__dict__, **values})
 
 
 # SETTLED OUTPUT
@@ -25,57 +29,117 @@ def test_equations_known_values():
     assert fit.pump_hz(0) == pytest.approx(100e3)
     assert fit.pump_hz(15) == pytest.approx(1.6e6)
     # fast switches: coth tends to 1 and R_eq/2 to 1/(2 f C)
-    assert fit.r_eq_half(0, 1.0) == pytest.approx(100e3, rel=1e-6)
-    # 1/(4 f R_on C) = 1 at code 0 with R_on = 50 kOhm
-    assert fit.r_eq_half(0, 50e3) == pytest.approx(100e3 / math.tanh(1.0), rel=1e-9)
+    assert fit.r_eq_half(0, 1.0) == pytest.approx(1 / (2 * 100e3 * fit.C_FLY), rel=1e-6)
+    # 1/(4 f R_on C) = 1 at code 0
+    r_on = 1 / (4 * 100e3 * fit.C_FLY)
+    assert fit.r_eq_half(0, r_on) == pytest.approx(1 / (2 * 100e3 * fit.C_FLY) / math.tanh(1.0), rel=1e-9)
+
+
+def test_segment_values_hold_from_the_wide_code():
+    for code in range(16):
+        wide = code >= fit.CODE_WIDE
+        assert fit.switch_resistance(TRUE, code) == (TRUE.r_on_wide if wide else TRUE.r_on)
+        assert fit.idle_current(TRUE, code) == pytest.approx(
+            (TRUE.i_0_wide if wide else TRUE.i_0) + (TRUE.k_f_wide if wide else TRUE.k_f) * fit.pump_hz(code))
+
+
+def test_unset_wide_values_follow_the_base_segment():
+    base = fit.Model(alpha=0.93, r_on=42e3, i_x=60e-9, i_0=1.8e-6, k_f=11e-12, v_trip=1.31)
+    assert fit.switch_resistance(base, 15) == base.r_on
+    assert fit.idle_current(base, 15) == pytest.approx(base.i_0 + base.k_f * fit.pump_hz(15))
+    assert [arg.split("=")[0] for arg in base.plusargs()] == [
+        "+alpha", "+r_on", "+i_x", "+i_0", "+k_f", "+t_delay", "+tau_start", "+v_trip"]
+    assert "+r_on_wide=9.000000000e+03" in TRUE.plusargs()
+
+
+def test_fit_points_cover_both_segments():
+    for segment in ([p for p in fit.FIT_POINTS if p[0] < fit.CODE_WIDE], [p for p in fit.FIT_POINTS if p[0] >= fit.CODE_WIDE]):
+        assert len({code for code, _ in segment}) >= 2
+        assert len({load for _, load in segment}) >= 2
 
 
 def test_output_fit_recovers_parameters():
-    alpha, r_on, i_x, rms = fit.fit_output(points_of(TRUE))
+    alpha, r_on, r_on_wide, i_x, rms = fit.fit_output(points_of(TRUE))
     assert alpha == pytest.approx(TRUE.alpha, rel=1e-4)
     assert r_on == pytest.approx(TRUE.r_on, rel=1e-3)
+    assert r_on_wide == pytest.approx(TRUE.r_on_wide, rel=1e-3)
     assert i_x == pytest.approx(TRUE.i_x, rel=1e-2)
     assert rms < 1e-6
 
 
 def test_output_fit_tells_a_factor_of_two():
     for value in (15e3, 30e3):
-        _, r_on, _, _ = fit.fit_output(points_of(fit.Model(**{**TRUE.__dict__, "r_on": value})))
+        _, r_on, _, _, _ = fit.fit_output(points_of(with_values(r_on=value)))
         assert r_on == pytest.approx(value, rel=1e-3)
+    for value in (4e3, 8e3):
+        _, _, r_on_wide, _, _ = fit.fit_output(points_of(with_values(r_on_wide=value)))
+        assert r_on_wide == pytest.approx(value, rel=1e-3)
 
 
-def test_output_fit_needs_two_codes_and_two_loads():
-    with pytest.raises(fit.FitError, match="two codes and two loads"):
-        fit.fit_output(points_of(TRUE, codes=(2,)))
-    with pytest.raises(fit.FitError, match="two codes and two loads"):
-        fit.fit_output(points_of(TRUE, loads=(1e-6,)))
+def test_output_fit_needs_two_loads_in_each_segment():
+    with pytest.raises(fit.FitError, match="two loads in the base segment"):
+        fit.fit_output(points_of(TRUE, ((2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (14, 0.9e-6))))
+    with pytest.raises(fit.FitError, match="two loads in the wide segment"):
+        fit.fit_output(points_of(TRUE, ((2, 0.5e-6), (6, 0.9e-6), (8, 0.9e-6), (14, 0.9e-6))))
 
 
 def test_output_fit_fails_off_range():
-    # a load line of 3 MOhm a stage at both codes, beyond any switch in range
+    # a load line of 3 MOhm a stage at every code, beyond any switch in range
     points = [fit.Settled(code, load, 1.5 - fit.STAGES * 3e6 * (load - 0.5e-6), 0.34, 5e-6, 0.0)
-              for code in fit.FIT_CODES for load in fit.FIT_LOADS]
+              for code, load in fit.FIT_POINTS]
     with pytest.raises(fit.FitError, match="did not converge"):
         fit.fit_output(points)
 
 
 def test_output_fit_stops_at_negligible_switch_resistance():
-    # a switch of 1 ohm lies below the range
-    _, r_on, _, _ = fit.fit_output(points_of(fit.Model(**{**TRUE.__dict__, "r_on": 1.0})))
-    assert r_on == pytest.approx(fit.R_ON_RANGE[0])
+    # A switch of 1 ohm lies below the range. With four points and four constants, alpha and I_x take up
+    # what a few hundred ohms more would change, so the fit ends anywhere negligible against R_eq/2.
+    _, r_on, _, _, rms = fit.fit_output(points_of(with_values(r_on=1.0)))
+    assert r_on < 0.01 * fit.r_eq_half(6, r_on)
+    assert rms < 0.5e-3
 
 
 def test_output_fit_keeps_the_stage_loss_positive():
-    _, _, i_x, rms = fit.fit_output(points_of(fit.Model(**{**TRUE.__dict__, "i_x": -100e-9})))
+    _, _, _, i_x, rms = fit.fit_output(points_of(with_values(i_x=-100e-9)))
     assert i_x == 0.0
     assert rms > 1e-4
 
 
 def test_input_fit_recovers_parameters():
-    i_0, k_f, rms = fit.fit_input(points_of(TRUE))
+    i_0, k_f, i_0_wide, k_f_wide, rms = fit.fit_input(points_of(TRUE))
     assert i_0 == pytest.approx(TRUE.i_0, rel=1e-6)
     assert k_f == pytest.approx(TRUE.k_f, rel=1e-6)
+    assert i_0_wide == pytest.approx(TRUE.i_0_wide, rel=1e-6)
+    assert k_f_wide == pytest.approx(TRUE.k_f_wide, rel=1e-6)
     assert rms < 1e-12
+
+
+def test_input_fit_needs_two_codes_in_each_segment():
+    with pytest.raises(fit.FitError, match="two codes in the wide segment"):
+        fit.fit_input(points_of(TRUE, ((2, 0.5e-6), (6, 0.9e-6), (14, 0.5e-6), (14, 0.9e-6))))
+
+
+# SETTLING
+
+def test_settling_state_reads_the_last_two_steps():
+    means = [1.20, 1.30, 1.31, 1.3104, 1.3106]
+    assert fit.settling_state(means) == (True, pytest.approx(0.0002))
+
+
+def test_settling_state_unsettled_at_the_last_window():
+    means = [1.2 + 0.002 * k for k in range(fit.MAX_WINDOWS)]
+    settled, drift = fit.settling_state(means)
+    assert not settled and drift == pytest.approx(0.002)
+
+
+@pytest.mark.parametrize("means, message", [
+    ([1.3, 1.3, 1.3], "at least four"),
+    ([1.2, 1.25, 1.27, 1.28], "stopped unsettled"),
+    ([1.2, 1.3, 1.3001, 1.3002, 1.3003], "settled at window 4"),
+])
+def test_settling_state_fails(means, message):
+    with pytest.raises(fit.FitError, match=message):
+        fit.settling_state(means)
 
 
 # RISE FROM ZERO
@@ -103,24 +167,6 @@ def test_start_fit_with_too_few_samples_fails():
     vout = np.where(time > 1.9e-3, 1.4, 0.0)
     with pytest.raises(fit.FitError, match="samples"):
         fit.fit_start(time, vout, 1.48, 1.31)
-
-
-def test_settled_value_extrapolates_an_exponential():
-    level, start, ratio = 1.27, 1.33, 0.6
-    means = [level + (start - level) * ratio ** k for k in range(3)]
-    assert fit.settled_value(means) == pytest.approx(level, abs=1e-9)
-    rising = [level - (level - 1.1) * ratio ** k for k in range(3)]
-    assert fit.settled_value(rising) == pytest.approx(level, abs=1e-9)
-
-
-def test_settled_value_of_a_flat_record():
-    assert fit.settled_value([1.3, 1.3004, 1.3009]) == 1.3009
-
-
-@pytest.mark.parametrize("means", [[1.30, 1.28, 1.29], [1.30, 1.29, 1.28], [1.30, 1.29, 1.2805 - 0.0095]])
-def test_settled_value_fails_without_an_approach(means):
-    with pytest.raises(fit.FitError, match="does not approach"):
-        fit.settled_value(means)
 
 
 def test_crossing():
@@ -173,3 +219,47 @@ def test_calibration_with_no_pass():
 def test_calibration_garbled_fails(text):
     with pytest.raises(model.BenchError):
         model.parse_calibration(text, "case", 0.35, 1.3)
+
+
+# SHARED FIT
+
+@pytest.fixture
+def bench_files(tmp_path, monkeypatch):
+    for name in ("header", "netlist"):
+        (tmp_path / name).write_text(f"* {name}\n.param x=1\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist"))
+    monkeypatch.setattr(fit, "CACHE", tmp_path / "cache")
+    return tmp_path
+
+
+def test_fit_is_run_once_and_read_by_the_second_bench(bench_files, monkeypatch):
+    tmp_path = bench_files
+    calls = []
+
+    def runs(folder, source):
+        calls.append(folder)
+        return TRUE, points_of(TRUE), 1e-3, 1e-9
+
+    monkeypatch.setattr(fit, "_fit_runs", runs)
+    first = fit.fit_corner(tmp_path / "model", SOURCE)
+    second = fit.fit_corner(tmp_path / "top", SOURCE)
+    assert calls == [tmp_path / "model"]
+    assert second[0] == first[0] and second[1] == first[1] and second[2:] == (1e-3, 1e-9)
+    fit.fit_corner(tmp_path / "low", 0.30)
+    assert calls[-1] == tmp_path / "low"
+    (tmp_path / "netlist").write_text("* netlist\n.param x=2\n")
+    fit.fit_corner(tmp_path / "changed", SOURCE)
+    assert calls[-1] == tmp_path / "changed"
+
+
+def test_a_failed_fit_fails_the_second_bench_too(bench_files, monkeypatch):
+    tmp_path = bench_files
+
+    def runs(folder, source):
+        raise fit.FitError("settled_code2_900na: no mean output over window 3")
+
+    monkeypatch.setattr(fit, "_fit_runs", runs)
+    for folder in ("model", "top"):
+        with pytest.raises(fit.FitError, match="window 3"):
+            fit.fit_corner(tmp_path / folder, SOURCE)

@@ -13,7 +13,7 @@ CASES = [
     "reset_defined",
     "typical",
     "all_pass",
-    "lowest_14",
+    "lowest_11",
     "none_pass",
     "only_15",
     "late_400us",
@@ -25,6 +25,7 @@ CASES = [
     "recheck_pass",
     "slow_start_700us",
     "pump_period",
+    "wide_clocks",
 ]
 
 RESULT = re.compile(r"^case (\w+): (pass|FAIL)(.*)$")

@@ -12,8 +12,8 @@ def test_pump_hz(code, hz):
     assert pump_hz(code) == pytest.approx(hz)
 
 
-# N C_out / (2 f C_fly) = 800 pF / (100 pF f)
-@pytest.mark.parametrize("code, tau", [(0, 80e-6), (3, 65e-6), (8, 40e-6), (15, 5e-6)])
+# N C_out / (2 f C_fly) = 806.4 pF / (201.6 pF f) = 4 / f
+@pytest.mark.parametrize("code, tau", [(0, 40e-6), (3, 32.5e-6), (8, 20e-6), (15, 2.5e-6)])
 def test_output_tau(code, tau):
     assert output_tau(code) == pytest.approx(tau)
 
@@ -27,13 +27,13 @@ def test_output_tau_bad_code(code):
 # CALIBRATION VERDICT
 
 def test_calibration_holds():
-    # code 3 settles in 5 x 65 us = 325 us
-    assert calibration_faults(True, False, 2.40e-3, 2.73e-3, 3) == []
+    # code 3 settles in 5 x 32.5 us = 162.5 us
+    assert calibration_faults(True, False, 2.40e-3, 2.57e-3, 3) == []
 
 
 def test_window_too_soon():
-    faults = calibration_faults(True, False, 2.40e-3, 2.72e-3, 3)
-    assert len(faults) == 1 and "less than 5 output time constants (325 us at code 3)" in faults[0]
+    faults = calibration_faults(True, False, 2.40e-3, 2.55e-3, 3)
+    assert len(faults) == 1 and "less than 5 output time constants (162 us at code 3)" in faults[0]
 
 
 def test_window_before_done():

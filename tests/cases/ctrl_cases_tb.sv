@@ -18,6 +18,10 @@ module ctrl_cases_tb;
   logic       cmp_out = 1'b0;
   wire        clk_pump;
   wire        clk_pump_n;
+  wire        clk_wide_up;
+  wire        clk_wide_up_n;
+  wire        clk_wide_down;
+  wire        clk_wide_down_n;
   wire        sense_en_n;
   wire        cmp_clk;
   wire  [3:0] code;
@@ -66,6 +70,10 @@ module ctrl_cases_tb;
   bit      no_pass_fell;
   bit      done_seen;
   bit      strobe_seen;
+  int      wide_held;       // cycles with the up pair low and the down pair high
+  int      wide_following;  // cycles with both pairs equal to the pump pair
+  int      wide_other;
+  bit      wide_off_edge;   // the wide segment joined or left between pump edges
 
   logic       last_sense;
   logic       last_strobe;
@@ -73,6 +81,7 @@ module ctrl_cases_tb;
   logic       last_no_pass;
   logic       last_done;
   logic [3:0] last_code;
+  int         last_wide;
 
   task automatic clear_records();
     done_time = -1.0;
@@ -92,11 +101,26 @@ module ctrl_cases_tb;
     no_pass_fell = 1'b0;
     done_seen = 1'b0;
     strobe_seen = 1'b0;
+    wide_held = 0;
+    wide_following = 0;
+    wide_other = 0;
+    wide_off_edge = 1'b0;
   endtask
 
   // Icarus misreads $isunknown on a concatenation, so the reduction is used.
   function automatic bit outputs_unknown();
-    return (^{clk_pump, clk_pump_n, sense_en_n, cmp_clk, code, cal_done, no_pass}) === 1'bx;
+    return (^{clk_pump, clk_pump_n, clk_wide_up, clk_wide_up_n, clk_wide_down, clk_wide_down_n, sense_en_n,
+              cmp_clk, code, cal_done, no_pass}) === 1'bx;
+  endfunction
+
+  // 0 held, 1 following the pump pair, 2 neither
+  function automatic int wide_state();
+    if (clk_wide_up === 1'b0 && clk_wide_up_n === 1'b0 && clk_wide_down === 1'b1 && clk_wide_down_n === 1'b1)
+      return 0;
+    if (clk_wide_up === clk_pump && clk_wide_up_n === clk_pump_n && clk_wide_down === clk_pump
+        && clk_wide_down_n === clk_pump_n)
+      return 1;
+    return 2;
   endfunction
 
   always @(negedge clk_ref) begin
@@ -134,6 +158,13 @@ module ctrl_cases_tb;
       pump_run++;
     end
 
+    case (wide_state())
+      0:       wide_held++;
+      1:       wide_following++;
+      default: wide_other++;
+    endcase
+    if (wide_state() != last_wide && clk_pump === last_pump) wide_off_edge = 1'b1;
+
     // cycle 31 of the latest window, for the sample-point probe
     if (window_probe && window_open.size() > 0)
       cmp_out = (cycle == window_open[$] + 30);
@@ -144,6 +175,7 @@ module ctrl_cases_tb;
     last_no_pass = no_pass;
     last_done    = cal_done;
     last_code    = code;
+    last_wide    = wide_state();
   end
 
   // STEPS
@@ -263,6 +295,8 @@ module ctrl_cases_tb;
     bit    outside;
     longint wait_length;
     int    pump_codes[$];
+    int    wide_count;
+    int    edge_count;
 
     // reset_defined: outputs known as soon as rst_n falls, before any clock edge
     clear_records();
@@ -270,9 +304,10 @@ module ctrl_cases_tb;
     #10 why = "";
     if (outputs_unknown())
       why = " x/z on an output in reset before the first clock edge;";
-    else if (clk_pump || !sense_en_n || cmp_clk || cal_done || no_pass || code != 4'd14)
-      why = $sformatf(" reset values pump %b sense_n %b strobe %b code %0d done %b no_pass %b;",
-                      clk_pump, sense_en_n, cmp_clk, code, cal_done, no_pass);
+    else if (clk_pump || !sense_en_n || cmp_clk || cal_done || no_pass || code != 4'd11 || wide_state() != 0)
+      why = $sformatf(" reset values pump %b sense_n %b strobe %b code %0d done %b no_pass %b wide %b%b%b%b;",
+                      clk_pump, sense_en_n, cmp_clk, code, cal_done, no_pass, clk_wide_up, clk_wide_up_n,
+                      clk_wide_down, clk_wide_down_n);
     watch_unknown = 1'b1;
     run_cycles(20);
     if (clk_pump) why = {why, " clk_pump toggles in reset;"};
@@ -282,7 +317,7 @@ module ctrl_cases_tb;
     // typical: lowest passing code 4
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 14 7 3 5 4");
+    why = check_finish(4, " 11 5 2 4 3");
     windows = window_open.size();
     run_cycles(2000);
     why = {why, check_idle(windows)};
@@ -291,16 +326,16 @@ module ctrl_cases_tb;
     // every code passes
     begin_case(0, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(0, " 14 7 3 1 0");
+    why = check_finish(0, " 11 5 2 1 0");
     report("all_pass", why);
 
-    // lowest passing code 14
-    begin_case(14, 0.0, 1'b0, 4'd0);
+    // lowest passing code 11
+    begin_case(11, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(14, " 14 7 11 13");
-    report("lowest_14", why);
+    why = check_finish(11, " 11 5 8 10");
+    report("lowest_11", why);
 
-    // no code passes: retries at code 14 with no_pass high
+    // no code passes: retries at code 11 with no_pass high
     begin_case(16, 0.0, 1'b0, 4'd0);
     run_cycles(32_000);
     why = "";
@@ -311,11 +346,11 @@ module ctrl_cases_tb;
     run_cycles(4800);
     if (window_open.size() < windows + 2) why = {why, " no retry after 10 ms;"};
     outside = 1'b0;
-    foreach (code_seen[i]) if (code_seen[i] != 14 && code_seen[i] != 15) outside = 1'b1;
+    foreach (code_seen[i]) if (code_seen[i] != 11 && code_seen[i] != 15) outside = 1'b1;
     if (outside) why = {why, " codes", code_text(), ";"};
-    // three short rechecks of code 14 after each long check, then code 15
+    // three short rechecks of code 11 after each long check, then code 15
     for (int i = 0; i < window_code.size(); i++)
-      if (window_code[i] != ((i % 5 == 4) ? 15 : 14)) begin
+      if (window_code[i] != ((i % 5 == 4) ? 15 : 11)) begin
         why = {why, " trial codes", trial_text(), ";"};
         break;
       end
@@ -326,18 +361,18 @@ module ctrl_cases_tb;
         break;
       end
     end
-    // back at code 14 once the next code 15 decision ends
+    // back at code 11 once the next code 15 decision ends
     for (int i = 0; i < 2000 && !(code == 4'd15 && !sense_en_n); i++) @(negedge clk_ref);
     for (int i = 0; i < 100 && !sense_en_n; i++) @(negedge clk_ref);
     run_cycles(1);
-    if (code != 4'd14) why = {why, $sformatf(" code %0d after a failed code 15 decision;", code)};
+    if (code != 4'd11) why = {why, $sformatf(" code %0d after a failed code 15 decision;", code)};
     if (!no_pass || cal_done) why = {why, " no_pass or cal_done wrong at the end;"};
     report("none_pass", why);
 
     // only code 15 passes
     begin_case(15, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(15, " 14 14 14 14 15 14 14 14 14 15");
+    why = check_finish(15, " 11 11 11 11 15 11 11 11 11 15");
     report("only_15", why);
 
     // input 400 us after reset, lowest 4
@@ -373,7 +408,7 @@ module ctrl_cases_tb;
     // recal restarts a calibration
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 14 7 3 5 4");
+    why = check_finish(4, " 11 5 2 4 3");
     run_cycles(500);
     lowest = 9;
     windows = window_open.size();
@@ -388,8 +423,8 @@ module ctrl_cases_tb;
     else begin
       if (done_time - release_time > LIMIT) why = {why, " second calibration too slow;"};
       if (code != 4'd9) why = {why, $sformatf(" code %0d after recal, expected 9;", code)};
-      if (window_code.size() <= windows || window_code[windows] != 14)
-        why = {why, " recal did not restart at code 14;"};
+      if (window_code.size() <= windows || window_code[windows] != 11)
+        why = {why, " recal did not restart at code 11;"};
     end
     report("recal", why);
 
@@ -408,7 +443,7 @@ module ctrl_cases_tb;
         if (window_close[i] - window_open[i] != 32)
           why = {why, $sformatf(" window closes at cycle %0d;", window_close[i] - window_open[i])};
       end
-      if (window_code[1] != 7) why = {why, " cycle 31 sample not taken as a pass;"};
+      if (window_code[1] != 5) why = {why, " cycle 31 sample not taken as a pass;"};
       if (!wait_fits(window_open[1] - window_close[0], window_code[1], 1500))
         why = {why, $sformatf(" wait %0d cycles;", window_open[1] - window_close[0])};
     end
@@ -416,7 +451,7 @@ module ctrl_cases_tb;
 
     // strobe against the pump clock, over the codes of four searches
     why = "";
-    pump_codes = '{4, 0, 14, 15};
+    pump_codes = '{4, 0, 11, 15};
     foreach (pump_codes[k]) begin
       begin_case(pump_codes[k], 0.0, 1'b0, 4'd0);
       wait_done(LIMIT_CYCLES + 100);
@@ -425,19 +460,19 @@ module ctrl_cases_tb;
     end
     report("strobe_phase", why);
 
-    // slow start: code 14 fails its first check and passes the first recheck
+    // slow start: code 11 fails its first check and passes the first recheck
     begin_case(4, 360_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 14 14 7 3 5 4");
-    if (window_open.size() > 1 && !wait_fits(window_open[1] - window_close[0], 14, 256))
+    why = check_finish(4, " 11 11 5 2 4 3");
+    if (window_open.size() > 1 && !wait_fits(window_open[1] - window_close[0], 11, 256))
       why = {why, $sformatf(" recheck after %0d cycles;", window_open[1] - window_close[0])};
     if (no_pass_seen) why = {why, " no_pass rose;"};
     report("recheck_pass", why);
 
-    // slow start: code 14 first passes 700 us after reset, at the last recheck
+    // slow start: code 11 first passes 700 us after reset, at the last recheck
     begin_case(4, 550_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 14 14 14 14 7 3 5 4");
+    why = check_finish(4, " 11 11 11 11 5 2 4 3");
     if (no_pass_seen) why = {why, " no_pass rose;"};
     report("slow_start_700us", why);
 
@@ -468,6 +503,34 @@ module ctrl_cases_tb;
       end
     if (pair_broken) why = {why, " clk_pump_n is not the complement of clk_pump;"};
     report("pump_period", why);
+
+    // wide segment held at code 7 and following at code 8, joining and leaving only on a pump edge
+    why = "";
+    begin_case(4, 0.0, 1'b1, 4'd7);
+    run_cycles(60);
+    wide_count = wide_held;
+    run_cycles(100);
+    if (wide_held - wide_count != 100)
+      why = {why, $sformatf(" held for %0d of 100 cycles at code 7;", wide_held - wide_count)};
+    code_manual = 4'd8;
+    run_cycles(60);
+    wide_count = wide_following;
+    edge_count = pump_edge.size();
+    run_cycles(100);
+    if (wide_following - wide_count != 100)
+      why = {why, $sformatf(" following for %0d of 100 cycles at code 8;", wide_following - wide_count)};
+    if (pump_edge.size() - edge_count < 10)
+      why = {why, $sformatf(" only %0d pump edges at code 8;", pump_edge.size() - edge_count)};
+    code_manual = 4'd7;
+    run_cycles(43);
+    code_manual = 4'd15;
+    run_cycles(31);
+    code_manual = 4'd0;
+    run_cycles(60);
+    if (wide_off_edge) why = {why, " the wide segment switched between pump edges;"};
+    if (wide_other != 0) why = {why, $sformatf(" wide clocks neither held nor following for %0d cycles;", wide_other)};
+    if (pair_broken) why = {why, " clk_pump_n is not the complement of clk_pump;"};
+    report("wide_clocks", why);
 
     $display("cases finished");
     $finish;

@@ -19,36 +19,35 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 7f99f03 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it), except where a row names another run. The pump is simulated from its extraction (Magic, capacitance only, fingers merged); the driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that run's own transistor runs at each corner. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
+The figures below come from `signoff sim` runs of one bench at one corner on the tree of the commit that added them, with the pump simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. The clean-clone CI run named below repeats every bench. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| code chosen by the search, output started at 1.30 V | 1 | none passes (no_pass) | 0 | |
-| code the model chooses from 1.30 V (code_agreement) | 2 (-1) | no fit | 0 (0) | within 1 |
-| vout_mean at the chosen code | 1.307 V | no figure | 1.560 V | at least 1.20 V |
-| efficiency at the chosen code | 63.5 % | no figure | 36.1 % | at least 30 %, stretch 45 % at tt |
-| ripple at the chosen code | 11.9 mV | no figure | 24.1 mV | at most 80 mV |
-| reset to cal_done | 2.40 ms | | 2.40 ms | |
-| input current through the driver, and beyond (N+1) I_L | 5.32 uA, 1.33 uA | no figure | 10.22 uA, 6.22 uA | |
-| peak forward body bias at the chosen code | 0.528 V | 0.620 V, output collapsed (not judged) | 0.550 V | under 0.6 V |
-| p-well above its deep n-well, chosen code | 0.184 V | 0.620 V, output collapsed (not judged) | 0.375 V | under 0.6 V |
-| start-up from zero at code 15 | 0.55 ms (0.804 V at the end) | no start | 0.047 ms | at most 0.5 ms |
-| peak forward body bias, start-up | 0.420 V | 0.444 V | 0.555 V | under 0.6 V |
-| output at code 8, manual mode (top_fixed) | 1.482 V | | | at least 1.20 V |
-| settled output, code 14 minus code 13 (code_step) | -32.9 mV | -108.5 mV | -5.2 mV | rising |
-| driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.6 / 49.1 / 45.8 / 40.7 % | 46.9 / 43.8 / 23.7 / 0 % | 49.2 to 50.0 % at every code | 45 to 55 % |
-| driver supply beyond the transfer current, code 0 | | | 4.08 uA | at most 1.5 uA |
-| trip error, 30 mismatch samples | -21.7 / +21.9 mV (3 sigma) | | | within 45 mV |
-| sense-path current over a calibration | 0.58 nA | | | at most 0.2 uA |
-| model: worst calibration time, input at reset or up to 2.5 ms late | 2.92 ms | no fit | 2.42 ms | at most 3 ms |
-| model: chosen code minus lowest passing code | 0 | no fit | 0 | within 1 |
-| model minus transistors, settled, codes 0 / 15 / chosen | +2.1 / +43.8 / -16.7 mV | no fit | -45.5 / -39.4 / -45.5 mV | within 50 mV |
-| model minus transistors, time from zero to the trip at code 14 | +16.8 % | no fit | +6.1 % | -10 to +30 % (project row) |
-| logic bench failures, unknown outputs after reset | 0 of 6777 checks, 0 | | | 0, 0 |
-| logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.132 ns | | | 0, at least 0, at least 0 |
-| pump alone, code 8 (`signoff/pump.toml`, extracted) | 1.515 V | 1.223 V | 1.812 V | at least 1.20 V |
+| code chosen by the search, output started at 1.30 V | 0 | 11 | 0 | |
+| code the model chooses from 1.30 V (code_agreement) | 0 (0) | no fit | 0 (0) | within 1 |
+| vout_mean at the chosen code | 1.474 V | 1.312 V, still rising 5.3 mV a window | 1.750 V | at least 1.20 V |
+| efficiency at the chosen code | 66.3 % | 42.8 % | 35.1 % | at least 30 %, stretch 45 % at tt |
+| ripple at the chosen code | 16.4 mV | 6.9 mV | 27.0 mV | at most 80 mV |
+| reset to cal_done | 2.40 ms | 1.92 ms | 2.40 ms | |
+| input current through the driver, and beyond (N+1) I_L | 6.71 uA, 1.71 uA | 9.42 uA, 4.42 uA | 12.88 uA, 7.88 uA | |
+| peak forward body bias at the chosen code | 0.520 V | 0.502 V | 0.448 V | under 0.6 V |
+| p-well above its deep n-well, chosen code | 0.140 V | 0.243 V | 0.187 V | under 0.6 V |
+| start-up from zero at code 15 | 0.450 ms | no start (1 mV at 0.55 ms) | 0.064 ms | at most 0.5 ms |
+| peak forward body bias, start-up | 0.398 V | 0.446 V | 0.408 V | under 0.6 V |
+| output at code 8, manual mode (top_fixed) | 1.608 V | | | at least 1.20 V |
+| settled output, code 11 minus code 10 (code_step) | -2.0 mV | -15.4 mV | +5.5 mV | rising |
+| pump and driver against ideal 500 Ohm switches, code 8 (phase_sag) | -16.5 mV | -7.9 mV | +36.5 mV | at most 50 mV lost |
+| driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.0 / 49.4 / 47.7 / 44.7 % | 44.8 / 46.5 / 35.2 / 0 % | 49.9 to 50.1 % at every code | 45 to 55 % |
+| driver supply beyond the transfer current, code 0 | | | 2.94 uA | at most 1.5 uA |
+| model: worst calibration time, input at reset or up to 2.5 ms late | 2.84 ms | no fit | 2.42 ms | at most 3 ms |
+| model: chosen code minus lowest passing code | 1 | no fit | 0 | within 1 |
+| model minus transistors, settled, codes 0 / 15 / chosen | -49.1 / -64.5 / -49.1 mV | no fit | -34.6 / -97.2 / -34.6 mV | within 50 mV |
+| model minus transistors, time from zero to the trip at code 11 | +10.2 % | no fit | +9.4 % | -10 to +30 % (project row) |
+| logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 |
+| logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.124 ns | | | 0, at least 0, at least 0 |
+| pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | | 1.484 V, rising | | at least 1.20 V |
 
-The chosen code at tt is marginal between 1 and 2 (D7 in `doc/design_review.rst`): this run and those of 72550dd and a8093ac chose code 1, the run of 9d2f68c code 2, and the model chooses 2. Both codes meet every row. At ss_cold no code passes the trip, so `top` prints no output figures and every row it feeds is open there; the pump and driver do not settle at the model's fit loads either, so the model bench fails there too. The analysis and three recorded attempts are in `doc/notes/driver-pmos-off-current.md`, `driver-three-stage-body-limited.md`, `driver-two-stage-overlap.md` and `driver-wide-pull-up.md`. For the same reason the planted circuit fault `driver_header_narrow` cannot be counted as caught: signoff needs its row, model_highest, met at every corner without the fault; at tt the fault moves it from +43.8 to +334 mV. Start-up from zero misses at tt, and the settled output falls from code 13 to code 14 at every corner, both because the driver's switching current at the top codes drops vin across the 2 kOhm source (`doc/notes/startup-from-zero.md`, `code-step-driver-current.md`). At the 0.30 V stretch point no code passes (no_pass), in the transistor run and in the model. The crossings of the specification's ranges are in `doc/crossings.md`, run on commit 1afd8b5 with the extracted pump.
+At ss_cold the output, efficiency, ripple, body-bias and calibration rows of top are now met. `function` is not, because the model cannot be fitted there, and neither is `top_settled`. The driver's base segment, which runs below code 8, does not hold 1 uA at ss_cold, so the search's first trial (code 5) pulls the output to 0.88 V, codes 8 and 10 fail their windows while it recovers, and the search ends at code 11 with the output still rising when top reads it (`doc/notes/search-trial-collapse.md`). The same collapse of the base segment's fit runs stops the model fit at ss_cold (`doc/notes/model-segment-fit.md`). At ss_cold code 15 the driver's phases do not swing, so start-up from zero at code 15 fails there and the driver rows miss at that code. The settled output at ss_cold peaks at code 8 and falls 25 mV to code 11, which still holds the trip, so `code_step` misses while the search's premise holds. The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy). The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
 ## Using it
 
@@ -57,6 +56,7 @@ On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sk
 - `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 14 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
 - `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml` (which includes the model bench, the logic bench and the logic's flow), and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
+- `make sweep` runs the pump's sizing sweep (PMOS switch width, flying capacitance and phase source resistance from bench phases, then each size with the clock driver, at ss_cold codes 8, 11 and 14 and ff_hot code 0, each run until settled) and writes `doc/sweep.md` (outside CI; `PART=phases` or `PART=driver` runs one part).
 - `make flow` takes the logic through the stock OpenROAD flow on sky130hd and prints its violations and slack (about 3 CPU minutes; CI runs it as the bench `flow`).
 - `make curves` runs the model bench and pump and driver at every code at each corner and writes `doc/curves/` (about 15 CPU minutes, outside CI). `make plots` draws the datasheet's plots from them, with `TOP=` naming a top run's `top.txt` for the calibration record.
 - `make layout-plot` redraws `doc/pump_layout.png` from the GDS.
@@ -68,64 +68,69 @@ The project needs the `signoff` command, which judges every row of the specifica
 | block | file | ports | supply |
 |---|---|---|---|
 | pump | circuits/pump.sp | vin vout phi1 phi2 vss | input |
-| clock driver | circuits/clock_driver.sp | clk clk_n phi1 phi2 vin vss | input (own pin vin_driver on the top) |
+| clock driver | circuits/clock_driver.sp | clk clk_n wide_up wide_up_n wide_down wide_down_n phi1 phi2 vin vss | input (own pin vin_driver on the top) |
 | divider | circuits/divider.sp | vout vtap vref vref_r sense_en_n vss | none |
 | comparator | circuits/comparator.sp | inp inn clk out vdd vss | 1.8 V |
-| top | circuits/aegboost.sp | vin vin_driver vout vref vdd vss clk_pump clk_pump_n sense_en_n cmp_clk cmp_out | |
-| logic | rtl/aegboost_ctrl.sv | clk_ref rst_n recal manual code_manual[3:0] cmp_out, clk_pump clk_pump_n sense_en_n cmp_clk code[3:0] cal_done no_pass | 1.8 V |
+| top | circuits/aegboost.sp | vin vin_driver vout vref vdd vss clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n sense_en_n cmp_clk cmp_out | |
+| logic | rtl/aegboost_ctrl.sv | clk_ref rst_n recal manual code_manual[3:0] cmp_out, clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n sense_en_n cmp_clk code[3:0] cal_done no_pass | 1.8 V |
 
-The driver takes a complementary pair of 1.8 V pump clocks, one for each phase, so that the two phases match. Each phase has a gate-driven stage on the 1.8 V clock, whose PMOS has its n-well on the clock so that it leaks nothing when off, and one DTMOS stage. That stage's NMOS takes its body from its gate through a 600 kOhm poly resistor with a 14.4 pF gate-to-body MIM, which limits the junction current at ff_hot, and its pull-up (L = 0.5 um) waits through a header gated by the other phase, so the phases never overlap. The benches tie vin_driver to vin through a 0 V meter, so every whole-circuit bench prints the same input-current breakdown.
+The driver takes a complementary pair of 1.8 V pump clocks for its base segment and four gated clocks for its wide segment. Each phase has a base segment at every code and a wide segment that the logic clocks from code 8 up, where the slow corner needs a phase source well under 1 kOhm; below code 8 the wide segment is held off, so its gate charge and leakage cost nothing at the codes that tt and ff_hot choose. A segment has one gate-driven stage for its pull-up and one for its pull-down, each PMOS with its n-well on its own clock, and a DTMOS final stage. The pull-down NMOS takes its body from its gate through a 600 kOhm poly resistor with a gate-to-body MIM, which limits the junction current at ff_hot. The pull-up's n-well is on the clock that carries its gate's logic value, so it is forward biased by vin while it conducts and reverse biased by 1.45 V while it is off or held. The pull-up waits through a header gated by the other phase, so the phases never overlap, and the header's n-well follows its gate through 600 kOhm. The benches tie vin_driver to vin through a 0 V meter, so every whole-circuit bench prints the same input-current breakdown.
 
-The pump is drawn (`layout/pump.py`, 543 x 852 um, `doc/pump_layout.png`) and every bench simulates its extraction. Each stage has its own deep n-well on its output. Magic writes each finger as its own device, so `layout/merge_fingers.py` joins the parallel fingers into the schematic's multi-finger devices before the whole-circuit benches use the netlist, with the wiring capacitance unchanged. This halves their CPU time and moved no figure of top_fixed at tt by more than 0.01 mV or 0.01 %.
+The pump is drawn (`layout/pump.py`, 543 x 1278 um, `doc/pump_layout.png`) with 40 um PMOS switches and 100.8 pF flying capacitors, sized from `doc/sweep.md` and the pump-and-driver runs in `doc/notes/pump-resize-slow-corner.md`, and every bench simulates its extraction. Each stage has its own deep n-well on its output. Magic writes each finger as its own device, so `layout/merge_fingers.py` joins the parallel fingers into the schematic's multi-finger devices before the whole-circuit benches use the netlist, with the wiring capacitance unchanged. This halves their CPU time and moved no figure of top_fixed at tt by more than 0.01 mV or 0.01 %.
 
 ## Logic
 
-The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 14 after a long settling wait. When code 14 passes, a binary search over codes 0 to 14 follows, starting at code 7, with four decisions at most, and the chosen code is held with cal_done asserted until recal or reset. A manual mode holds code_manual and opens no window.
+The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 11 after a long settling wait. When code 11 passes, a binary search over codes 0 to 11 follows, starting at code 5, with four decisions at most, and the chosen code is held with cal_done asserted until recal or reset. A manual mode holds code_manual and opens no window.
 
-A pump starting slowly from zero can miss the first strobe at code 14 (near 478 us), so a failed long check is followed by up to three rechecks of code 14 after short waits. When all of them fail, a short decision at code 15 runs. Code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to the long check of code 14. A late harvester input is found this way.
+The search assumes that every code from the lowest passing one up to the check code passes at every corner. The check code is 11, the highest code that holds the 1.30 V trip at the slow corner (ss, 0 C, 0.35 V input). There the settled output with the extracted pump is 1.352 V at code 8, 1.343 V at code 10 and 1.327 V at code 11, and at code 14 it falls below 1.17 V (pump_driver and code_step runs), so code 14 would not hold at that corner.
+
+A pump starting slowly from zero can miss the first strobe at code 11 (near 479 us), so a failed long check is followed by up to three rechecks of code 11 after short waits. When all of them fail, a short decision at code 15 runs. Code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to the long check of code 11. A late harvester input is found this way. A lowest passing code between 12 and 14 fails every check of code 11, so calibration then ends at code 15, or with no_pass when code 15 fails.
 
 | decision | code | wait, reference cycles |
 |---|---|---|
-| check | 14 | 1500 |
-| recheck, up to three | 14 | 256 |
+| check | 11 | 1500 |
+| recheck, up to three | 11 | 256 |
 | code 15 | 15 | 256 |
-| search | 7, then by the search | 1500 |
+| search | 5, then by the search | 1500 |
 
 Every wait is followed by a sense window. sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. The window opens only when the pump divider is at the count that puts cycle 30 in the last reference cycle of a pump half period, so the comparator always sees vout at the bottom of its ripple. This lengthens a wait by at most 15 - code cycles.
 
-Calibration time from reset, with the output first passing code 14 at a given moment:
+Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code:
 
-| code 14 first passes | decided at | cal_done |
+| code 11 first passes | decided at | cal_done |
 |---|---|---|
-| before the check's strobe (478 us) | check | 2.40 ms |
-| 478 to 568 us | first recheck | 2.49 ms |
-| 568 to 658 us | second recheck | 2.58 ms |
-| 658 to 748 us | third recheck | 2.67 ms |
-| 748 us to 1.32 ms | check after code 15 | 3.24 ms |
+| before the check's strobe (479 us) | check | 2.40 ms |
+| 479 to 569 us | first recheck | 2.49 ms |
+| 569 to 660 us | second recheck | 2.58 ms |
+| 660 to 750 us | third recheck | 2.67 ms |
+| 750 us to 1.32 ms | check after code 15 | 3.24 ms |
 
-A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 14 between 478 and 700 us, the worst case is therefore a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.674 ms at worst by running the logic in Icarus with the first pass swept over 478 to 700 us in 0.5 us steps, for every lowest passing code from 0 to 14. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 568 and 700 us would then go through code 15 and end at 3.05 ms. When only code 15 passes, calibration ends at 1.68 ms.
+A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 11 within the recheck window, between 479 and 750 us, the worst case is therefore a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.673 ms at worst by running the logic in Icarus with the first pass of code 11 swept over that window in 0.5 us steps, for every lowest passing code from 0 to 11. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 569 and 700 us would then go through code 15 and end at 3.06 ms. When only code 15 passes, calibration ends at 1.68 ms.
+
+The driver's wide segment is clocked by clk_wide_up, clk_wide_up_n, clk_wide_down and clk_wide_down_n, which are registered on the same reference edge as clk_pump and clk_pump_n. At code 8 (CODE_WIDE) and above, clk_wide_up and clk_wide_down equal clk_pump and the two _n outputs equal clk_pump_n. Below code 8, and in reset, the up pair is held at 0 and the down pair at 1. The code is taken where the divider loads it at a half-period boundary, so the segment joins or leaves only where a half period starts and no pulse is cut short.
 
 The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode and the code-15 rule, and checks every decision against the model's output at the strobe. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
 
 ## Model
 
-`rtl/pump_model.sv` is a real-number model of pump, driver, divider and comparator, and `aegboost/fit.py` fits it at each corner to transistor runs of pump and driver (codes 2 and 14, 0.5 and 0.9 uA), a run from zero at code 14, and the trip deck. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The equations and fitted values are in `doc/datasheet.md`.
+`rtl/pump_model.sv` is a real-number model of pump, driver, divider and comparator, and `aegboost/fit.py` fits it at each corner. The stage gain alpha and the stage loss I_x are shared by the driver's two segments. Each segment has its own switch resistance R_on, input current at zero frequency I_0 and input current per hertz k_f, which hold below code 8 for the base segment and from code 8 up for the wide one. The fit takes four pump-and-driver runs, two in each segment (code 2 at 0.5 uA and code 6 at 0.9 uA, code 8 at 0.5 uA and code 14 at 0.9 uA), a run from zero at code 11, and the trip deck. Each fit run starts at 1.30 V and goes on in 100 us windows until two window means in a row have each moved less than 0.5 mV from the one before, for at most 40 windows. A fit run still drifting after that fails the bench, and the figure `fit_drift_mv` gives the largest last step. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. Each compared run starts from the model's level or from 1.30 V where the model predicts less. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The equations and fitted values are in `doc/datasheet.md`.
 
 ## Benches
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
-| top_fixed | deck | whole circuit, manual code 8, 500 us | about 2.2 min |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms; the model fitted beside it | about 13 min at tt and ff_hot, 24 min at ss_cold and at the 0.30 V stretch point |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 7 to 9 min |
-| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 13 s a sample |
-| sense_current | deck | divider and comparator through one calibration's five windows | about 7 s |
-| pump_driver | deck | pump and driver at one code, phase duty, levels, overlap and supply current, 40 us and 40 pump periods | 0.3 to 1.2 min a code |
-| code_step | deck | settled output at codes 13 and 14, 150 us each | about 0.8 min |
-| model | command (`aegboost/model.py`) | four fit runs, the trip deck, a run from zero at code 14, eight Icarus calibrations, three comparison runs, each pump and driver run 600 us | about 2.5 min at tt and ff_hot, 11 s at ss_cold, where the fit stops |
-| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 13 s |
-| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 3 min |
-| pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
+| top_fixed | deck | whole circuit, manual code 8, 500 us | TIME_top_fixed |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | TIME_top |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | TIME_startup |
+| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | TIME_trip |
+| sense_current | deck | divider and comparator through one calibration's five windows | TIME_sense |
+| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | TIME_pump_driver |
+| code_step | deck | settled output at codes 10 and 11, 1 ms each | TIME_code_step |
+| phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, 1 ms | TIME_phase_sag |
+| model | command (`aegboost/model.py`) | six fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | TIME_model |
+| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | TIME_logic |
+| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | TIME_flow |
+| pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | TIME_pump_alone |
 
 These are wall times of single runs inside a whole `.ci/run` on 8 cores (commit 7f99f03 for top, model, logic and flow; 72550dd for the others), recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process. That `.ci/run` took 30 minutes and 137 CPU minutes in all, within the 150 CPU minutes that keep it under two hours on a 2-core machine. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 

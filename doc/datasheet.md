@@ -2,7 +2,7 @@
 
 aegboost lifts a 0.30 to 0.45 V photovoltaic or thermoelectric input, behind its 2 kOhm source, to at least 1.2 V at 1 uA for an energy-harvesting microcontroller on SKY130. A four-stage bulk-driven cross-coupled charge pump of dynamic-threshold (DTMOS) switches does the lifting, clocked by a non-overlapping driver that runs from the input itself. Start-up logic on the 1.8 V rail searches a 4-bit divide code and keeps the lowest pump frequency whose output still exceeds a 1.30 V trip, sensed by a switched res_xhigh_po divider and a StrongARM comparator.
 
-The pump core is drawn (543 x 852 um, `doc/pump_layout.png`) and every whole-circuit figure below comes from its Magic extraction (capacitance only). The clock driver, divider, comparator and the logic's output buffers are schematics. The logic has been taken through the stock OpenROAD flow on sky130hd, but the analog benches co-simulate its RTL.
+The pump core is drawn (543 x 1278 um, `doc/pump_layout.png`) and every whole-circuit figure below comes from its Magic extraction (capacitance only). The clock driver, divider, comparator and the logic's output buffers are schematics. The logic has been taken through the stock OpenROAD flow on sky130hd, but the analog benches co-simulate its RTL.
 
 ## Pins
 
@@ -20,9 +20,9 @@ The pump core is drawn (543 x 852 um, `doc/pump_layout.png`) and every whole-cir
 | manual, code_manual[3:0] | in | 1.8 V | hold code_manual and skip the search |
 | code[3:0] | out | 1.8 V | pump code in use |
 | cal_done | out | 1.8 V | the search has ended with a code that holds the output |
-| no_pass | out | 1.8 V | code 14 and code 15 both failed the trip |
+| no_pass | out | 1.8 V | code 11 and code 15 both failed the trip |
 
-clk_pump, clk_pump_n, sense_en_n, cmp_clk and cmp_out connect the logic to the analog top inside the IP.
+clk_pump, clk_pump_n, clk_wide_up, clk_wide_up_n, clk_wide_down, clk_wide_down_n, sense_en_n, cmp_clk and cmp_out connect the logic to the analog top inside the IP.
 
 ## Operating conditions
 
@@ -37,7 +37,7 @@ clk_pump, clk_pump_n, sense_en_n, cmp_clk and cmp_out connect the logic to the a
 
 ## Operation
 
-The pump clock is the 3.2 MHz reference divided by 2(16 - code), from 100 kHz at code 0 to 1.6 MHz at code 15. After reset the logic checks code 14, rechecks it up to three times after short waits when it fails, and then tries code 15. Once code 14 passes, a binary search over codes 0 to 14 ends within four decisions, about 2.4 ms after reset. Each decision samples the comparator in the last reference cycle of a pump half period, at the bottom of the output ripple. The chosen code is held with cal_done high until recal or reset. The logic's timing is given in the README.
+The pump clock is the 3.2 MHz reference divided by 2(16 - code), from 100 kHz at code 0 to 1.6 MHz at code 15. After reset the logic checks code 11, rechecks it up to three times after short waits when it fails, and then tries code 15. Once code 11 passes, a binary search over codes 0 to 11 ends within four decisions, about 2.4 ms after reset. From code 8 up the logic also clocks the driver's wide segment, which the slow corner needs. Each decision samples the comparator in the last reference cycle of a pump half period, at the bottom of the output ripple. The chosen code is held with cal_done high until recal or reset. The logic's timing is given in the README.
 
 ## Characteristics
 
@@ -86,7 +86,7 @@ Values from the clean-clone CI run of commit 7f99f03 (figures of a bench that fa
 
 ## Curves
 
-The plots are drawn by `make plots` (aegboost/plots.py) from runs made on the tree of commit 7f99f03. The settled output and efficiency against code come from `make curves` (aegboost/curves.py, runs curves_tt and curves_ff_hot, tables in doc/curves/): each corner's model bench fits the model, and then pump and driver are run on transistors at every code at 1 uA with the extracted pump and the schematic driver. Efficiency is the output power over the power at the pump's input node, the driver counted. At ss_cold the model bench fails, so there is no curve there. The start-up plot is the model bench's transistor run from zero at code 14 at tt, with the model's fitted rise over it. The calibration record is the bench top at tt (run top_tt_check): the whole circuit on transistors with the extracted pump, the logic co-simulated, from an output started at 1.30 V.
+The plots were drawn by `make plots` (aegboost/plots.py) from runs made on the tree of commit 7f99f03, before the pump was resized to 40 um and 100.8 pF and the driver was given its wide segment, and they have not been redrawn since. They show that earlier circuit, not the present one. `make curves` and `make plots` remake them.
 
 ![Settled output against code](output_vs_code.png)
 
@@ -96,6 +96,8 @@ The plots are drawn by `make plots` (aegboost/plots.py) from runs made on the tr
 
 ![Calibration record](calibration.png)
 
+The pump core's layout plot is current:
+
 ![Pump core layout](pump_layout.png)
 
 ## Model
@@ -104,33 +106,34 @@ The plots are drawn by `make plots` (aegboost/plots.py) from runs made on the tr
 
 V_out = V_in + N (alpha V_in - (I_L + I_x)(R_on + R_eq/2)), with R_eq/2 = (1/(2 f C)) coth(1/(4 f R_on C)),
 
-where N = 4, C = 50 pF, and V_in is the source less 2 kOhm times I_in = (N+1) I_L + I_0 + k_f f. The output approaches its settled value with the pump's own time constant N C_out (R_on + R_eq/2), and from zero with a fitted delay and time constant. The comparator trips at the output level found by the trip deck at the same corner.
+where N = 4, C = 100.8 pF, and V_in is the source less 2 kOhm times I_in = (N+1) I_L + I_0 + k_f f. R_on, I_0 and k_f take the base segment's values below code 8 and the wide segment's from code 8 up. The output approaches its settled value with the pump's own time constant N C_out (R_on + R_eq/2), and from zero with a fitted delay and time constant. The comparator trips at the output level found by the trip deck at the same corner.
 
-The model bench fits alpha, R_on and I_x to pump and driver runs at codes 2 and 14 with 0.5 and 0.9 uA loads, I_0 and k_f to their input currents, and the start-up delay and time constant to a run from zero at code 14. The loads and codes differ from the first plan for measured reasons (doc/notes/pump-load-knee.md, model-high-code.md). I_x is held at zero or above. The comparison points (codes 0 and 15 and the chosen code, at 1 uA) are never fitted points.
+The model bench fits alpha, I_x and the two R_on to six pump-and-driver runs (codes 2 and 14 at 0.5 and 0.9 uA, code 6 at 0.9 uA and code 8 at 0.5 uA), each segment's I_0 and k_f to their input currents, and the start-up delay and time constant to a run from zero at code 11. I_x is held at zero or above. The comparison points (codes 0 and 15 and the chosen code, at 1 uA) are never fitted points.
 
-Fitted values and fit quality in the clean-clone CI run of commit 7f99f03 (bench model):
+Fitted values and fit quality, from `signoff sim` runs of the model bench on the tree of the commit that added them:
 
 | parameter | tt | ff_hot |
 |---|---|---|
-| alpha | 1.037 | 1.019 |
-| R_on | 14.9 kOhm | 10 Ohm (lower bound of the search) |
-| I_x | 0 (at its bound) | 631 nA |
-| I_0 | 0.15 uA | 4.63 uA |
-| k_f | 11.9 pA/Hz | 19.9 pA/Hz |
+| alpha | 1.072 | 1.039 |
+| R_on, base and wide segment | 10.3 kOhm, 5.2 kOhm | 10 Ohm and 10 Ohm (lower bound of the search) |
+| I_x | 438 nA | 1355 nA |
+| I_0, base and wide segment | 0.93 uA, 1.01 uA | 5.38 uA, 10.73 uA |
+| k_f, base and wide segment | 12.6 pA/Hz, 16.4 pA/Hz | 29.1 pA/Hz, 30.4 pA/Hz |
 | comparator trip | 1.3001 V | 1.3000 V |
-| start-up delay, time constant | 25 us, 247 us | 0, 52 us |
-| RMS error of the settled fit | 15.9 mV | 14.4 mV |
-| RMS error of the input-current fit | 217 nA | 219 nA |
-| RMS error of the rise from zero, up to the trip | 65 mV | 32 mV |
-| time to the trip from zero, model against transistors | +16.8 % | +6.1 % |
+| start-up delay, time constant | 0, 236 us | 0, 76 us |
+| RMS error of the settled fit | 15.0 mV | 8.1 mV |
+| RMS error of the input-current fit | 248 nA | 236 nA |
+| RMS error of the rise from zero, up to the trip | 44.7 mV | 93.3 mV |
+| time to the trip from zero, model against transistors | +10.2 % | +9.4 % |
 
-At ss_cold the fit stops, because the pump and driver settle at neither fit load there. alpha above 1 at tt and R_on at its lower bound at ff_hot show that the equation's constant R_on does not follow the switches over the whole code range; the errors at the compared codes are within the model rows' 50 mV all the same (doc/notes/model-high-code.md). At ff_hot the measured output resistance at code 2 is below N/(2 f C), which no positive R_on gives.
+At ss_cold the fit stops, because the base segment's runs at 0.9 uA collapse there and the fit gives alpha = 1.51, outside its bound (doc/notes/model-segment-fit.md). alpha above 1 and R_on at its lower bound at ff_hot show that the equation's constant R_on does not follow the switches over the whole code range. At code 15 the model is 65 and 97 mV low at tt and ff_hot, most of it from an input current that the linear k_f f overstates at 1.6 MHz.
 
 ## Not run, and out of reach
 
-- ss_cold: no code passes the trip, because the clock driver's phases collapse at the top codes and the pump does not settle at the fit loads. Every row fed by top or the model is open there. Three attempts at the driver are recorded in doc/notes/.
-- Start-up from zero at code 15 misses the 0.5 ms limit at tt, and the output falls from code 13 to code 14 at every corner. Both come from the driver's switching current at the top codes, and each has three recorded attempts.
-- The clock driver's duty, high level and excess current miss their project bounds at some corners (signoff/pending).
-- The planted circuit fault `driver_header_narrow` moves model_highest from +43.8 to +334 mV at tt, but signoff counts a fault as caught only when its row is met at every corner without it, and model_highest has no figure at ss_cold. It stays pending with the ss_cold rows.
+- ss_cold: top meets every output row, but the model cannot be fitted there, so `function` and the model rows have no figure, and the output is still rising by 5.3 mV a window when top reads it (doc/notes/search-trial-collapse.md).
+- At ss_cold code 15 the driver's phases do not swing, so start-up from zero at code 15 fails there, and the driver rows miss at that code.
+- The settled output at ss_cold peaks at code 8 and falls to code 11, so `code_step` misses there (by 15.4 mV) and at tt (by 2.0 mV), while every code from 8 to 11 holds the trip.
+- The driver's excess current at ff_hot code 0 is 2.94 uA against 1.5 uA, and its overlap at ff_hot code 15 is 52.3 % against 50 %.
+- The 1.8 V rail's power at the chosen code and the load margin at each corner have not been measured on this circuit.
 - Noise was not characterised: no .noise run was made. ngspice has no periodic noise analysis, and its devices are silent in a transient.
-- Mismatch was run for the trip (30 samples) and, once, for pump and driver at tt and code 8 (10 samples, in doc/design_review.rst).
+- Mismatch was run for the trip (30 samples) and, once, for pump and driver at tt and code 8 on an earlier driver (10 samples, in doc/design_review.rst).
