@@ -36,7 +36,7 @@ The figures below come from `signoff sim` runs of one bench at one corner on the
 | peak forward body bias, start-up | 0.398 V | 0.446 V | 0.408 V | under 0.6 V |
 | output at code 8, manual mode (top_fixed) | 1.608 V | | | at least 1.20 V |
 | settled output, code 11 minus code 10 (code_step) | -2.0 mV | -15.4 mV | +5.5 mV | rising |
-| pump and driver against ideal 500 Ohm switches, code 8 (phase_sag) | -16.5 mV | -7.9 mV | +36.5 mV | at most 50 mV lost |
+| pump and driver against ideal 500 Ohm switches, code 8 (phase_sag) | -16.6 mV | -7.9 mV | +36.4 mV | at most 50 mV lost |
 | driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.0 / 49.4 / 47.7 / 44.7 % | 44.8 / 46.5 / 35.2 / 0 % | 49.9 to 50.1 % at every code | 45 to 55 % |
 | driver supply beyond the transfer current, code 0 | | | 2.94 uA | at most 1.5 uA |
 | model: worst calibration time, input at reset or up to 2.5 ms late | 2.84 ms | no fit | 2.42 ms | at most 3 ms |
@@ -47,7 +47,7 @@ The figures below come from `signoff sim` runs of one bench at one corner on the
 | logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.124 ns | | | 0, at least 0, at least 0 |
 | pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | | 1.484 V, rising | | at least 1.20 V |
 
-At ss_cold the output, efficiency, ripple, body-bias and calibration rows of top are now met. `function` is not, because the model cannot be fitted there, and neither is `top_settled`. The driver's base segment, which runs below code 8, does not hold 1 uA at ss_cold, so the search's first trial (code 5) pulls the output to 0.88 V, codes 8 and 10 fail their windows while it recovers, and the search ends at code 11 with the output still rising when top reads it (`doc/notes/search-trial-collapse.md`). The same collapse of the base segment's fit runs stops the model fit at ss_cold (`doc/notes/model-segment-fit.md`). At ss_cold code 15 the driver's phases do not swing, so start-up from zero at code 15 fails there and the driver rows miss at that code. The settled output at ss_cold peaks at code 8 and falls 25 mV to code 11, which still holds the trip, so `code_step` misses while the search's premise holds. The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy). The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
+At ss_cold the output, efficiency, ripple, body-bias and calibration rows of top are now met. `function` is not, because the model cannot be fitted there, and neither is `top_settled`. The driver's base segment, which runs below code 8, does not hold 1 uA at ss_cold, so the search's first trial (code 5) pulls the output to 0.88 V, codes 8 and 10 fail their windows while it recovers, and the search ends at code 11 with the output still rising when top reads it (`doc/notes/search-trial-collapse.md`). The same collapse of the base segment's fit runs stops the model fit at ss_cold (`doc/notes/model-segment-fit.md`). At ss_cold code 15 the driver's phases do not swing, so start-up from zero at code 15 fails there and the driver rows miss at that code. The settled output at ss_cold peaks at code 8 and falls 25 mV to code 11, which still holds the trip, so `code_step` misses while the search's premise holds. The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there; the output sat near 1.25 V at code 11 through the run, above the stretch row's 1.20 V but under the 1.30 V trip, and the base segment's fit runs collapse at 0.9 uA there as at ss_cold. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
 ## Using it
 
