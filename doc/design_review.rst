@@ -396,7 +396,9 @@ extracted pump, unless a row says otherwise.
        search ends at code 11 with the output still rising by 5.3 mV a window at the
        measurement (top at ss_cold: 1.312 V, 42.8 %).
      - medium
-     - Open (doc/notes/search-trial-collapse.md). The output figures at ss_cold are read
+     - Open (doc/notes/search-trial-collapse.md). A base segment scaled up to three times
+       still collapses at ss_cold codes 4 and 7 and costs ff_hot 0.8 points a step
+       (doc/notes/driver-base-segment-scale.md). The output figures at ss_cold are read
        before they settle, and are below the settled ones.
      - row ``top_settled`` (missed at ss_cold, signoff/pending).
    * - N2
