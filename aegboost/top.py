@@ -9,6 +9,7 @@ import os
 import re
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -117,6 +118,14 @@ def model_choice(folder, source):
     return model_bench.calibrate(folder, image, fitted, "from_trip_level", source, v_start=1.30)
 
 
+def corner_input(corner):
+    """The input level that the limits give a corner, None for a corner that they do not name."""
+    for entry in tomllib.loads((ROOT / "signoff/aegboost.limits.toml").read_text()).get("corner", []):
+        if entry["name"] == corner:
+            return entry.get("params", {}).get("vin")
+    return None
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
@@ -124,17 +133,24 @@ def main():
     source = float(os.environ["SIGNOFF_VIN"])
     (folder / "top.sp").write_text(deck(folder, corner))
 
-    # The model's fit runs beside the whole circuit, as one more ngspice process at a time.
+    # The model's fit runs beside the whole circuit, as one more ngspice process at a time. The function
+    # row reads code_agreement at each corner's own input only, so a run at another input (the 0.30 V
+    # point) fits no model.
+    nominal = corner_input(corner)
+    fit_here = nominal is None or abs(nominal - source) < 1e-9
     with ThreadPoolExecutor(max_workers=1) as pool:
-        model_run = pool.submit(model_choice, folder / "model", source)
+        model_run = pool.submit(model_choice, folder / "model", source) if fit_here else None
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        try:
-            model_result = model_run.result()
-        except (fit.FitError, model_bench.BenchError, measure.MeasureError) as error:
-            # The whole circuit's figures stand without the model; only code_agreement is lost.
-            print(f"# no code_agreement, because the model failed: {error}")
-            model_result = None
+        model_result = None
+        if model_run is None:
+            print(f"# no code_agreement: the model is fitted at this corner's own input, {nominal} V")
+        else:
+            try:
+                model_result = model_run.result()
+            except (fit.FitError, model_bench.BenchError, measure.MeasureError) as error:
+                # The whole circuit's figures stand without the model; only code_agreement is lost.
+                print(f"# no code_agreement, because the model failed: {error}")
     text = (folder / "ngspice.log").read_text(errors="replace")
     if done.returncode != 0 or re.search(r"(?m)^Error", text):
         print(text[-3000:], file=sys.stderr)

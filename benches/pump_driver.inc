@@ -41,11 +41,3 @@ bload vout 0 i={load}*tanh(max(v(vout), 0)/0.1)
 
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xpump.n3)=1.06 v(xpump.n2)=0.83 v(xpump.n1)=0.59
-
-* PROBES
-* Behavioural probes for the measurements; they drive nothing. The transfer current is what the
-* pump draws through a phase while that phase is high.
-bhigh1 probe_high1 0 v=v(phi1) > v(vin)/2 ? 1 : 0
-bhigh2 probe_high2 0 v=v(phi2) > v(vin)/2 ? 1 : 0
-bboth probe_both 0 v=min(v(phi1), v(phi2))/v(vin)
-btransfer probe_transfer 0 v=(v(phi1) > v(vin)/2 ? i(vphase1_meter) : 0) + (v(phi2) > v(vin)/2 ? i(vphase2_meter) : 0)

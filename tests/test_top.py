@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from aegboost.measure import MeasureError
-from aegboost.top import calibration_faults, last_rise, output_tau, pump_hz
+from aegboost.top import calibration_faults, corner_input, last_rise, output_tau, pump_hz
 
 
 # PUMP CLOCK AND SETTLING
@@ -54,3 +54,11 @@ def test_last_rise():
     assert last_rise(time, np.array([0, 1, 1, 0, 1, 1], dtype=bool)) == pytest.approx(4e-6)
     assert last_rise(time, np.array([1, 1, 1, 1, 1, 1], dtype=bool)) == pytest.approx(0.0)
     assert np.isnan(last_rise(time, np.zeros(6, dtype=bool)))
+
+
+# MODEL FIT
+
+def test_corner_input_from_the_limits():
+    assert corner_input("tt") == 0.35
+    assert corner_input("ff_hot") == 0.45
+    assert corner_input("ss_hot") is None
