@@ -498,6 +498,7 @@ def _fit_key(source):
     """Digest of what the fit runs read: corner header, netlist, decks and this file, and the source."""
     digest = hashlib.sha256(f"{source:.6g}".encode())
     for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches/pump_driver.inc",
+                 ROOT / "benches/pump_driver_core.inc",
                  ROOT / "benches/trip.sp", ROOT / "benches/sense_window.inc", Path(__file__)):
         text = Path(path).read_text()
         digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())

@@ -519,7 +519,8 @@ def bench(part):
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
         inc = folder / "pump_driver.inc"
         shutil.copyfile(ROOT / "benches/pump_driver.inc", inc)
-        inc_text = inc.read_text()
+        shutil.copyfile(ROOT / "benches/pump_driver_core.inc", folder / "pump_driver_core.inc")
+        inc_text = (folder / "pump_driver_core.inc").read_text() + inc.read_text()
         from aegboost import cells
         names = sorted(set(re.findall(r"\bsky130_fd_sc_hd__\w+", inc_text)))
         (folder / "standard_cells.sp").write_text(cells.kit_cells(names) if names else "")
@@ -576,7 +577,7 @@ def tree_state():
     return {"commit": commit, "dirty": False, "text": f"{commit}, clean tree"}
 
 
-DRIVER_FILES = ["circuits/clock_driver.sp", "benches/pump_driver.inc"]
+DRIVER_FILES = ["circuits/clock_driver.sp", "benches/pump_driver.inc", "benches/pump_driver_core.inc"]
 
 
 def driver_state():

@@ -4,7 +4,7 @@ pump from its clock driver against the same pump from ideal 500 Ohm switches, co
 .include ../circuits/clock_driver.sp
 .param code = 8
 .param load = 1u
-.include pump_driver.inc
+.include pump_driver_core.inc
 
 * REFERENCE
 * The same pump and load on their own copy of the input and its 2 kOhm source, with ideal

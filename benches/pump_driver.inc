@@ -1,43 +1,15 @@
-* PUMP AND DRIVER AT A FIXED CODE
-* Shared by the pump_driver and code_step decks and the model's fit runs, which set the parameters
-* code and load. The 1.8 V pump clocks come from bench pulses through the logic's own output
-* buffers, the input through its 2 kOhm source, and the driver's supply through a 0 V meter.
+* PUMP AND DRIVER AT A FIXED CODE, WITH PROBES
+* The harness of pump_driver_core.inc and the behavioural probes that the pump_driver deck reads,
+* for the pump_driver and code_step decks, the model's fit runs and the sizing sweep. phase_sag
+* takes the harness alone: with these probes its run stopped at the first time point at tt with a
+* narrowed wide header. Without them a fit run at ff_hot code 8 stopped there instead, so the other
+* decks keep them.
+.include pump_driver_core.inc
 
-vrail vdd 0 {vdd}
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-vclock_n clock_n_source 0 pulse({vdd} 0 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-xclock_buffer clock_source 0 0 vdd vdd clk_pump sky130_fd_sc_hd__buf_2
-xclock_n_buffer clock_n_source 0 0 vdd vdd clk_pump_n sky130_fd_sc_hd__buf_2
-cwire_pump clk_pump 0 20f
-cwire_pump_n clk_pump_n 0 20f
-
-* WIDE SEGMENT CLOCKS
-* As the logic gives them: equal to the pump clocks from code 8 up, and below it the up pair held
-* low and the down pair held high.
-.param wide = {code >= 8 ? 1 : 0}
-vwide_up wide_up_source 0 pulse(0 {wide*vdd} 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-vwide_up_n wide_up_n_source 0 pulse({wide*vdd} 0 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-vwide_down wide_down_source 0 pulse({(1-wide)*vdd} {vdd} 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-vwide_down_n wide_down_n_source 0 pulse({vdd} {(1-wide)*vdd} 0 1n 1n {(16-code)/3.2e6-1n} {2*(16-code)/3.2e6})
-xwide_up_buffer wide_up_source 0 0 vdd vdd clk_wide_up sky130_fd_sc_hd__buf_2
-xwide_up_n_buffer wide_up_n_source 0 0 vdd vdd clk_wide_up_n sky130_fd_sc_hd__buf_2
-xwide_down_buffer wide_down_source 0 0 vdd vdd clk_wide_down sky130_fd_sc_hd__buf_2
-xwide_down_n_buffer wide_down_n_source 0 0 vdd vdd clk_wide_down_n sky130_fd_sc_hd__buf_2
-cwire_wide_up clk_wide_up 0 20f
-cwire_wide_up_n clk_wide_up_n 0 20f
-cwire_wide_down clk_wide_down 0 20f
-cwire_wide_down_n clk_wide_down_n 0 20f
-
-vharvester harvester 0 {vin}
-rharvester harvester vin 2k
-vdriver_meter vin vin_driver 0
-xdrv clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n phi1 phi2 vin_driver 0 clock_driver
-vphase1_meter phi1 pump_phi1 0
-vphase2_meter phi2 pump_phi2 0
-xpump vin vout pump_phi1 pump_phi2 0 pump
-
-* the microcontroller's load, fading below about 0.2 V
-bload vout 0 i={load}*tanh(max(v(vout), 0)/0.1)
-
-* The output starts at the trip level with the stage nodes spread evenly below it.
-.ic v(vout)=1.30 v(xpump.n3)=1.06 v(xpump.n2)=0.83 v(xpump.n1)=0.59
+* PROBES
+* Behavioural probes for the measurements; they drive nothing. The transfer current is what the
+* pump draws through a phase while that phase is high.
+bhigh1 probe_high1 0 v=v(phi1) > v(vin)/2 ? 1 : 0
+bhigh2 probe_high2 0 v=v(phi2) > v(vin)/2 ? 1 : 0
+bboth probe_both 0 v=min(v(phi1), v(phi2))/v(vin)
+btransfer probe_transfer 0 v=(v(phi1) > v(vin)/2 ? i(vphase1_meter) : 0) + (v(phi2) > v(vin)/2 ? i(vphase2_meter) : 0)

@@ -6,16 +6,6 @@ pump and clock driver at a fixed code: phase shape, levels, overlap and supply c
 .include pump_driver.inc
 .csparam pump_code = {code}
 
-* PROBES
-* Behavioural probes for the measurements; they drive nothing. The transfer current is what the
-* pump draws through a phase while that phase is high. They stand in this deck alone, because their
-* steps at the phase edges can stop a run at its first time point (seen with a narrowed header in
-* phase_sag at tt), and the other decks that share pump_driver.inc need none of them.
-bhigh1 probe_high1 0 v=v(phi1) > v(vin)/2 ? 1 : 0
-bhigh2 probe_high2 0 v=v(phi2) > v(vin)/2 ? 1 : 0
-bboth probe_both 0 v=min(v(phi1), v(phi2))/v(vin)
-btransfer probe_transfer 0 v=(v(phi1) > v(vin)/2 ? i(vphase1_meter) : 0) + (v(phi2) > v(vin)/2 ? i(vphase2_meter) : 0)
-
 .save v(vin) v(vout) v(phi1) v(phi2) v(probe_high1) v(probe_high2) v(probe_both) v(probe_transfer)
 + i(vharvester) i(vdriver_meter)
 
