@@ -432,6 +432,17 @@ extracted pump, unless a row says otherwise.
        under load: on a patched copy at ss_cold the phase loss went from -7.9 to 149.8 mV. The
        fault was not rerun against model_highest on this circuit.
      - planted fault ``driver_header_narrow``; row ``driver_phase_loss``.
+   * - N6
+     - With the wide segment clocked, some pump-and-driver runs stop at their first time point,
+       and whether they do turns on behavioural probes that drive nothing: the narrowed-header
+       fault's phase_sag run at tt with the probes, the model's fit run at ff_hot code 8
+       without them.
+     - medium
+     - phase_sag takes the harness without probes (benches/pump_driver_core.inc), the other
+       decks keep them, so every deck is a circuit that has run
+       (doc/notes/bench-first-timepoint.md). The convergence itself was not analysed.
+     - every bench that includes the harness fails when a run stops; planted fault
+       ``driver_header_narrow``.
    * - Q4
      - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
        about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.

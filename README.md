@@ -19,7 +19,7 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from `signoff sim` runs of one bench at one corner on the tree of the commit that added them, with the pump simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. The clean-clone CI run named below repeats every bench. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
+The figures below come from one `.ci/run` on a clean clone of commit 6c725e9 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it, and `signoff run signoff/pump.toml` for the pump-alone row), which repeated the `signoff sim` runs that chose the design to the last digit shown. The pump is simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
@@ -45,7 +45,7 @@ The figures below come from `signoff sim` runs of one bench at one corner on the
 | model minus transistors, time from zero to the trip at code 11 | +10.2 % | no fit | +9.4 % | -10 to +30 % (project row) |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 |
 | logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.124 ns | | | 0, at least 0, at least 0 |
-| pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | | 1.484 V, rising | | at least 1.20 V |
+| pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | 1.620 V | 1.484 V, rising | 1.922 V | at least 1.20 V |
 
 At ss_cold the output, efficiency, ripple, body-bias and calibration rows of top are now met. `function` is not, because the model cannot be fitted there, and neither is `top_settled`. The driver's base segment, which runs below code 8, does not hold 1 uA at ss_cold, so the search's first trial (code 5) pulls the output to 0.88 V, codes 8 and 10 fail their windows while it recovers, and the search ends at code 11 with the output still rising when top reads it (`doc/notes/search-trial-collapse.md`). The same collapse of the base segment's fit runs stops the model fit at ss_cold (`doc/notes/model-segment-fit.md`). At ss_cold code 15 the driver's phases do not swing, so start-up from zero at code 15 fails there and the driver rows miss at that code. The settled output at ss_cold peaks at code 8 and falls 25 mV to code 11, which still holds the trip, so `code_step` misses while the search's premise holds. The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there; the output sat near 1.25 V at code 11 through the run, above the stretch row's 1.20 V but under the 1.30 V trip, and the base segment's fit runs collapse at 0.9 uA there as at ss_cold. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
@@ -53,7 +53,7 @@ At ss_cold the output, efficiency, ripple, body-bias and calibration rows of top
 
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
-- `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 14 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
+- `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 20 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
 - `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml` (which includes the model bench, the logic bench and the logic's flow), and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
 - `make sweep` runs the pump's sizing sweep (PMOS switch width, flying capacitance and phase source resistance from bench phases, then each size with the clock driver, at ss_cold codes 8, 11 and 14 and ff_hot code 0, each run until settled) and writes `doc/sweep.md` (outside CI; `PART=phases` or `PART=driver` runs one part).
@@ -119,20 +119,20 @@ The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` 
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
-| top_fixed | deck | whole circuit, manual code 8, 500 us | TIME_top_fixed |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | TIME_top |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | TIME_startup |
-| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | TIME_trip |
-| sense_current | deck | divider and comparator through one calibration's five windows | TIME_sense |
-| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | TIME_pump_driver |
-| code_step | deck | settled output at codes 10 and 11, 1 ms each | TIME_code_step |
-| phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, 1 ms | TIME_phase_sag |
-| model | command (`aegboost/model.py`) | six fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | TIME_model |
-| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | TIME_logic |
-| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | TIME_flow |
-| pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | TIME_pump_alone |
+| top_fixed | deck | whole circuit, manual code 8, 500 us | about 3.7 min |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | about 18 min at tt and ff_hot, 24 min at ss_cold, 30 min at the 0.30 V stretch point |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 13 to 15 min |
+| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 20 s a sample |
+| sense_current | deck | divider and comparator through one calibration's five windows | about 10 s |
+| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | 0.5 to 5.6 min a code, most at code 15 and at ss_cold code 14 |
+| code_step | deck | settled output at codes 10 and 11, 1 ms each | about 2 to 3.5 min |
+| phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, 1 ms | about 1 to 1.7 min |
+| model | command (`aegboost/model.py`) | six fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | about 2.3 to 4.6 min, the fit runs included where the model bench made the fit |
+| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 25 s |
+| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 2.7 min |
+| pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
-These are wall times of single runs inside a whole `.ci/run` on 8 cores (commit 7f99f03 for top, model, logic and flow; 72550dd for the others), recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process. That `.ci/run` took 30 minutes and 137 CPU minutes in all, within the 150 CPU minutes that keep it under two hours on a 2-core machine. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. That `.ci/run` took 34.3 minutes of wall time and 210.7 CPU minutes (12500 s user, 142 s system, GNU time around `.ci/run` on an otherwise idle machine), over the 150 CPU minutes that keep it under two hours on a 2-core machine. top at its four points (about 90 minutes) and startup at three corners (about 42 minutes) take most of it; the run of commit 2f04e33, whose model fit at ff_hot stopped early, took 169 CPU minutes. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
