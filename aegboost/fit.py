@@ -96,15 +96,19 @@ def wide(code):
     return code >= CODE_WIDE
 
 
+def segment_value(model, code, name):
+    """The wide segment's value of a constant from CODE_WIDE up where it is given, else the base value."""
+    wide_value = getattr(model, f"{name}_wide")
+    return wide_value if wide(code) and wide_value is not None else getattr(model, name)
+
+
 def switch_resistance(model, code):
-    return model.r_on_wide if wide(code) and model.r_on_wide is not None else model.r_on
+    return segment_value(model, code, "r_on")
 
 
 def idle_current(model, code):
     """Input current beyond the transfer, I_0 + k_f f, of the segments that run at the code."""
-    i_0 = model.i_0_wide if wide(code) and model.i_0_wide is not None else model.i_0
-    k_f = model.k_f_wide if wide(code) and model.k_f_wide is not None else model.k_f
-    return i_0 + k_f * pump_hz(code)
+    return segment_value(model, code, "i_0") + segment_value(model, code, "k_f") * pump_hz(code)
 
 
 def r_eq_half(code, r_on):
@@ -136,8 +140,8 @@ def _segments(points):
 
 
 def _output_terms(points, r_on, r_on_wide):
-    resistance = np.array([(r_on_wide if wide(p.code) else r_on) + r_eq_half(p.code, r_on_wide if wide(p.code) else r_on)
-                           for p in points])
+    switches = [r_on_wide if wide(p.code) else r_on for p in points]
+    resistance = np.array([r + r_eq_half(p.code, r) for p, r in zip(points, switches)])
     vin = np.array([p.vin for p in points])
     vout = np.array([p.vout for p in points])
     load = np.array([p.load for p in points])
