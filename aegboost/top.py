@@ -23,7 +23,9 @@ ROOT = Path(__file__).resolve().parent.parent
 LOAD = 1e-6
 SETTLING_TAUS = 5
 STOP = 3.3e-3                 # calibration (2.4 ms on the normal path), settling and measurement
+STOP_MAX = 8e-3               # last end of a run whose output is still moving
 MEASURE_SECONDS = 150e-6      # whole pump periods within the last 150 us
+SETTLED_STEP = 0.5e-3         # largest change of the window mean over each of the last two windows
 VECTORS = ["i(vharvester)", "i(vdriver_meter)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
            "v(cal_done)", "v(no_pass)"] + body_bias.vectors()
 
@@ -39,7 +41,7 @@ def output_tau(code):
     return STAGES * C_OUT / (2 * pump_hz(code) * C_FLY)
 
 
-def deck(folder, corner):
+def deck(folder, corner, supply):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
 
@@ -69,14 +71,77 @@ xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n clk_wide_up clk_wide_up_
 
 * The output starts at the trip level with the stage nodes spread evenly below it.
 .ic v(vout)=1.30 v(xdut.xpump.n3)=1.06 v(xdut.xpump.n2)=0.83 v(xdut.xpump.n1)=0.59
-.tran 50n {STOP}
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 save {' '.join(VECTORS)}
-run
+
+* TIMING
+* The run goes to {STOP * 1e3:g} ms, and from there on window by window while cal_done is high and the
+* output's mean has moved {SETTLED_STEP * 1e3:g} mV or more over either of the last two windows, up to
+* {STOP_MAX * 1e3:g} ms. A window is the whole periods of the chosen code within {MEASURE_SECONDS * 1e6:g} us.
+let half = {supply / 2}
+let t_end = {STOP}
+let t_cap = {STOP_MAX}
+let windows = 0
+stop when time > $&t_end
+tran 50n $&t_cap
+while t_end < t_cap
+  let last = length(time) - 1
+  if v(cal_done)[last] lt half
+    break
+  end
+  let code = 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
+  let period = 2*(16 - code)/3.2e6
+  let window = period*floor({MEASURE_SECONDS}/period)
+  let mean_last = -99
+  let mean_before = -99
+  let mean_earlier = -99
+  let from_last = t_end - window
+  let from_before = t_end - 2*window
+  let from_earlier = t_end - 3*window
+  let from_done = from_last - {SETTLING_TAUS * STAGES * C_OUT / (2 * C_FLY):g}*period
+  if from_earlier lt from_done
+    let from_done = from_earlier
+  end
+  let done_since = -99
+  meas tran done_since find v(cal_done) at=$&from_done > measures.log
+  meas tran mean_last avg v(vout) from=$&from_last to=$&t_end > measures.log
+  meas tran mean_before avg v(vout) from=$&from_before to=$&from_last > measures.log
+  meas tran mean_earlier avg v(vout) from=$&from_earlier to=$&from_before > measures.log
+  if mean_last = -99
+    echo "top: a window measure failed"
+    quit 1
+  end
+  if mean_before = -99
+    echo "top: a window measure failed"
+    quit 1
+  end
+  if mean_earlier = -99
+    echo "top: a window measure failed"
+    quit 1
+  end
+  if done_since = -99
+    echo "top: the cal_done measure failed"
+    quit 1
+  end
+  if done_since gt half
+    if abs(mean_last - mean_before) lt {SETTLED_STEP}
+      if abs(mean_before - mean_earlier) lt {SETTLED_STEP}
+        break
+      end
+    end
+  end
+  let t_end = t_end + window
+  let windows = windows + 1
+  delete all
+  stop when time > $&t_end
+  resume
+end
+echo "windows after the first end: $&windows"
 wrdata top.txt {' '.join(VECTORS)}
+quit
 .endc
 .end
 """
@@ -131,7 +196,7 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "")
     supply = float(os.environ["SIGNOFF_VDD"])
     source = float(os.environ["SIGNOFF_VIN"])
-    (folder / "top.sp").write_text(deck(folder, corner))
+    (folder / "top.sp").write_text(deck(folder, corner, supply))
 
     # The model's fit runs beside the whole circuit, as one more ngspice process at a time. The function
     # row reads code_agreement at each corner's own input only, so a run at another input (the 0.30 V

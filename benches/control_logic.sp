@@ -6,22 +6,28 @@
 xcmp_buffer cmp_out vss vss vdd vdd cmp_buffered sky130_fd_sc_hd__buf_1
 
 * INPUT BRIDGES
-ainputs [%vd(clk_ref vss) %vd(rst_n vss) %vd(recal vss) %vd(manual vss)
+ainputs [%vd(rst_n vss) %vd(recal vss) %vd(manual vss)
 + %vd(code_manual3 vss) %vd(code_manual2 vss) %vd(code_manual1 vss) %vd(code_manual0 vss)
 + %vd(cmp_buffered vss)]
-+ [d_clk_ref d_rst_n d_recal d_manual d_code_manual3 d_code_manual2 d_code_manual1 d_code_manual0 d_cmp_out]
++ [d_rst_n d_recal d_manual d_code_manual3 d_code_manual2 d_code_manual1 d_code_manual0 d_cmp_out]
 + logic_input
 .model logic_input adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * LOGIC
-* Ports map in declaration order, most significant bit first. Icarus only advances
-* on an input edge, so a bench must run clk_ref from time zero; the outputs then
-* hold their reset values within a few nanoseconds.
-alogic [d_clk_ref d_rst_n d_recal d_manual d_code_manual3 d_code_manual2 d_code_manual1 d_code_manual0 d_cmp_out]
+* Ports map in declaration order, most significant bit first. clk_ref is a digital
+* node from the bench's oscillator. Icarus only advances on an input edge, so a bench
+* must run clk_ref from time zero; the outputs then hold their reset values within a
+* few nanoseconds.
+alogic [clk_ref d_rst_n d_recal d_manual d_code_manual3 d_code_manual2 d_code_manual1 d_code_manual0 d_cmp_out]
 + [d_clk_pump d_clk_pump_n d_clk_wide_up d_clk_wide_up_n d_clk_wide_down d_clk_wide_down_n
 + d_sense_en_n d_cmp_clk d_code3 d_code2 d_code1 d_code0 d_cal_done d_no_pass]
 + aegboost_ctrl
-.model aegboost_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aegboost_ctrl.vvp"]
+* The shim runs the logic on accepted analog steps only. An output that it finds inside a step
+* (up to the 50 ns maximum step) is passed on with the rest of the 100 ns delay; a delay shorter
+* than a step would cut the step back to the output instead, and the solver's retries after such a
+* cut fell up to 32 ns behind the logic, which the shim reports as time reversal. Every output
+* moves by the same 100 ns, so their order and spacing are kept.
+.model aegboost_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/aegboost_ctrl.vvp"] delay=100n
 
 * OUTPUT BRIDGES
 aoutputs [d_clk_pump d_clk_pump_n d_clk_wide_up d_clk_wide_up_n d_clk_wide_down d_clk_wide_down_n

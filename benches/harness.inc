@@ -20,9 +20,14 @@ vdriver_meter vin vin_driver 0
 binput_current probe_current 0 v=-i(vharvester)
 binput_driver probe_driver 0 v=i(vdriver_meter)
 
-* 3.2 MHz reference from time zero, since the co-simulated logic only advances on its edges
-vclock clock_source 0 pulse(0 {vdd} 0 1n 1n {156.25n-1n} 312.5n)
-rclock clock_source clk_ref 100
+* 3.2 MHz REFERENCE
+* A digital oscillator from time zero, since the co-simulated logic only advances on its edges. An
+* analog pulse here cost the solver about 15 time points at each of its edges, most of a whole-circuit
+* run, while nothing analog sees the reference.
+vclock_control clock_control 0 1
+aclock clock_control clk_ref reference_clock
+.model reference_clock d_osc(cntl_array=[0 2] freq_array=[3.2e6 3.2e6] duty_cycle=0.5 init_phase=180
++ rise_delay=1n fall_delay=1n)
 vreset reset_source 0 pwl(0 0 1u 0 1.001u {vdd})
 rreset reset_source rst_n 1k
 vrecal recal_source 0 0
