@@ -32,6 +32,14 @@ module aegboost_ctrl (
   localparam int unsigned SAMPLE = 31;
   localparam int unsigned RECHECKS = 3;   // short code 11 checks after a failed long one
 
+  // A search trial also opens a window every INTERVAL cycles of its wait and ends as failed at
+  // the first low decision. A failing code at the slow corner pulls vout down by about 1 mV/us,
+  // so 256 cycles (80 us) end it within about 80 mV under the trip. Each window loads vout with
+  // the divider for 32 cycles, about 17 nA on average at this interval, and the sense path's
+  // rail current stays at a few nA against its 0.2 uA limit.
+  localparam int unsigned INTERVAL = 256;
+  localparam int unsigned INTERIMS = (WAIT_LONG - WINDOW - 16) / INTERVAL;  // all closed before the last window
+
   localparam logic [3:0] CODE_CHECK = 4'd11;
   localparam logic [3:0] CODE_TOP = 4'd15;
   localparam logic [3:0] CODE_WIDE = 4'd8;  // lowest code that runs the driver's wide segment
@@ -98,6 +106,9 @@ module aegboost_ctrl (
   logic [3:0]  high;
   logic        verdict;
   logic        top_passed;    // code 15 passed once since the last code 11 pass
+  logic        interim;       // the open window is an intermediate one of a search trial
+  logic [2:0]  interims;      // intermediate windows opened in this trial
+  logic        interim_due;
 
   logic [3:0] next_low;
   logic [3:0] next_high;
@@ -110,6 +121,9 @@ module aegboost_ctrl (
   // strobe comes in the last reference cycle of a pump half period, where vout is lowest.
   assign open_phase = 4'((5'(STROBE) + 5'd1) % (5'd16 - 5'(code)));
 
+  assign interim_due = state == SEARCH && 32'(interims) < INTERIMS
+                       && tick >= 11'(INTERVAL) * (11'(interims) + 11'd1) - 11'd1;
+
   always_ff @(posedge clk_ref or negedge reset_n)
     if (!reset_n) begin
       state         <= CHECK;
@@ -121,6 +135,8 @@ module aegboost_ctrl (
       high          <= CODE_CHECK;
       verdict       <= 1'b0;
       top_passed    <= 1'b0;
+      interim       <= 1'b0;
+      interims      <= '0;
       sense_en_n    <= 1'b1;
       cmp_clk       <= 1'b0;
       cal_done      <= 1'b0;
@@ -131,6 +147,7 @@ module aegboost_ctrl (
       slot       <= '0;
       code       <= code_manual_sync;
       top_passed <= 1'b0;
+      interims   <= '0;
       sense_en_n <= 1'b1;
       cmp_clk    <= 1'b0;
       cal_done   <= 1'b0;
@@ -141,17 +158,25 @@ module aegboost_ctrl (
       slot       <= '0;
       code       <= CODE_CHECK;
       top_passed <= 1'b0;
+      interims   <= '0;
       sense_en_n <= 1'b1;
       cmp_clk    <= 1'b0;
       cal_done   <= 1'b0;
       no_pass    <= 1'b0;
     end else if (state != DONE && state != MANUAL) begin
       // settling wait
+      // tick also counts through intermediate windows, so they never delay the last one.
+      tick <= tick + 11'd1;
       if (slot == '0) begin
-        tick <= tick + 11'd1;
-        if (tick >= wait_cycles - 11'd1 && half_count == open_phase) begin
+        if (half_count == open_phase && tick >= wait_cycles - 11'd1) begin
           sense_en_n <= 1'b0;
           slot       <= 6'd1;
+          interim    <= 1'b0;
+        end else if (half_count == open_phase && interim_due) begin
+          sense_en_n <= 1'b0;
+          slot       <= 6'd1;
+          interim    <= 1'b1;
+          interims   <= interims + 3'd1;
         end
       end else begin
         slot <= slot + 6'd1;
@@ -165,11 +190,16 @@ module aegboost_ctrl (
       if (slot == 6'(SAMPLE)) verdict <= cmp_out;
 
       // decision
+      // A high intermediate decision leaves the trial waiting.
       if (slot == 6'(WINDOW)) begin
-        tick       <= '0;
         slot       <= '0;
         sense_en_n <= 1'b1;
         cmp_clk    <= 1'b0;
+      end
+
+      if (slot == 6'(WINDOW) && !(interim && verdict)) begin
+        tick     <= '0;
+        interims <= '0;
 
         case (state)
           CHECK, RECHECK:

@@ -7,6 +7,8 @@ module aegboost_ctrl_reset_tb;
   localparam int RESET_CYCLES = 8;
   localparam int IN_RESET = 4;       // check point, cycles after time zero
   localparam int AFTER = 200;        // cycles checked after release, well before the first window
+  localparam int SEARCH_CYCLES = 12_000;  // limit of each run through the search
+  localparam int LOWEST = 4;         // lowest code that passes in the search runs
 
   // REFERENCE CLOCK
   logic clk_ref = 1'b0;
@@ -22,6 +24,7 @@ module aegboost_ctrl_reset_tb;
   always @(posedge clk_ref) cycle <= cycle + 1;
 
   logic rst_n = 1'b0;
+  logic defined_cmp = 1'b0;
 
   // DEFINED INPUTS
   wire       defined_pump;
@@ -42,7 +45,7 @@ module aegboost_ctrl_reset_tb;
       .recal          (1'b0),
       .manual         (1'b0),
       .code_manual    (4'd0),
-      .cmp_out        (1'b0),
+      .cmp_out        (defined_cmp),
       .clk_pump       (defined_pump),
       .clk_pump_n     (defined_pump_n),
       .clk_wide_up    (defined_wide_up),
@@ -94,6 +97,16 @@ module aegboost_ctrl_reset_tb;
       .no_pass        (unknown_no_pass)
   );
 
+  // COMPARATOR
+  // In the search runs cmp_out passes every code from LOWEST up.
+  bit comparing = 1'b0;
+
+  always @(negedge clk_ref)
+    if (comparing) begin
+      defined_cmp = defined_code >= 4'(LOWEST);
+      cmp_out = unknown_code >= 4'(LOWEST);
+    end
+
   // CHECKS
   // Each output bit that is ever X or Z counts once for each instance.
   localparam int BITS = 14;
@@ -136,6 +149,12 @@ module aegboost_ctrl_reset_tb;
     end
   endtask
 
+  // A search that goes astray ends the run without the closing counts, so it can never pass.
+  task automatic stop(input string why);
+    $display("FAIL %s, so the reset checks are incomplete", why);
+    $finish;
+  endtask
+
   task automatic check_all(input string when);
     check_bits("defined_inputs", {defined_pump, defined_pump_n, defined_wide_up, defined_wide_up_n,
                                   defined_wide_down, defined_wide_down_n, defined_sense_n, defined_strobe,
@@ -159,6 +178,45 @@ module aegboost_ctrl_reset_tb;
       @(negedge clk_ref);
       check_all($sformatf("%0d cycles after release", i));
     end
+
+    // SEARCH
+    // Codes from LOWEST up pass, so the search's trials at codes 5 and 4 pass through their
+    // intermediate windows and those at codes 2 and 3 fail at their first. Reset comes in the
+    // first intermediate window at code 5, and the run after it goes on to cal_done.
+    comparing = 1'b1;
+    for (int i = 0; i < SEARCH_CYCLES && !(defined_code == 4'd5 && !defined_sense_n); i++) begin
+      @(negedge clk_ref);
+      check_all("in the search");
+    end
+    if (defined_code != 4'd5 || defined_sense_n) stop("no intermediate window at code 5");
+
+    rst_n = 1'b0;
+    recal = 1'bx;
+    manual = 1'bx;
+    code_manual = 4'bx;
+    comparing = 1'b0;
+    cmp_out = 1'bx;
+    for (int i = 1; i <= RESET_CYCLES; i++) begin
+      @(negedge clk_ref);
+      check_all($sformatf("%0d cycles into a reset in an intermediate window", i));
+    end
+    rst_n = 1'b1;
+    recal = 1'b0;
+    manual = 1'b0;
+    code_manual = 4'd0;
+    comparing = 1'b1;
+
+    for (int i = 1; i <= SEARCH_CYCLES && !(defined_done && unknown_done); i++) begin
+      @(negedge clk_ref);
+      check_all($sformatf("%0d cycles after a reset in an intermediate window", i));
+    end
+    repeat (AFTER) begin
+      @(negedge clk_ref);
+      check_all("after cal_done");
+    end
+    if (defined_code != 4'(LOWEST) || unknown_code != 4'(LOWEST) || !defined_done || !unknown_done)
+      stop($sformatf("the search after the reset ended at codes %0d and %0d, cal_done %b and %b",
+                     defined_code, unknown_code, defined_done, unknown_done));
 
     $display("unknown_outputs = %0d", unknown_outputs);
     $display("checks = %0d", checks);

@@ -8,6 +8,8 @@ module aegboost_ctrl_tb;
   localparam real    I_LOAD = 1e-6;            // A
   localparam int     WAIT_LONG = 1500;
   localparam int     WAIT_SHORT = 256;
+  localparam int     INTERVAL = 256;           // between the intermediate windows of a search trial
+  localparam int     INTERIMS = 5;             // intermediate windows before a search trial's last one
   localparam int     RESTART_SLACK = 4;        // synchronizer and edge detector after rst_n, recal or manual
   localparam int     CODE_CHECK = 11;          // check, rechecks and top of the search
   localparam int     CODE_WIDE = 8;            // lowest code that runs the driver's wide segment
@@ -186,11 +188,15 @@ module aegboost_ctrl_tb;
   bit     top_passed;
   bit     expect_no_pass;
   longint since;            // reference edge from which the next wait counts
+  int     interims;         // intermediate windows that the current search trial passed
   int     slack;            // extra cycles allowed on the next wait
   longint quiet_until;      // outputs may still be changing after an input change
   bit     diverged;         // the logic left the reference search, which is then no longer followed
   int     expected_code;    // lowest passing code of the case, 16 for none
   string  trials;
+  string  search_log;       // each search trial as code/windows and p or f
+  int     interim_passes;   // over the whole bench
+  int     interim_fails;
   string  stray;            // first output change between decisions
 
   task automatic expect_restart();
@@ -200,6 +206,7 @@ module aegboost_ctrl_tb;
     top_passed     = 1'b0;
     expect_no_pass = 1'b0;
     since          = cycle;
+    interims       = 0;
     slack          = RESTART_SLACK;
     quiet_until    = cycle + RESTART_SLACK;
     diverged       = 1'b0;
@@ -224,9 +231,16 @@ module aegboost_ctrl_tb;
   endfunction
 
   // The window opens after its wait once the pump divider lines the strobe up with the end of a
-  // pump half period, which takes up to 15 - code more cycles.
+  // pump half period, which takes up to 15 - code more cycles. A search trial's windows all count
+  // from the decision that set its code.
   function automatic int wait_cycles(input step_t s);
-    return (s == RECHECK || s == TOP) ? WAIT_SHORT : WAIT_LONG;
+    if (s == RECHECK || s == TOP) return WAIT_SHORT;
+    if (s == SEARCH && interims < INTERIMS) return INTERVAL * (interims + 1);
+    return WAIT_LONG;
+  endfunction
+
+  function automatic bit interim_window(input step_t s);
+    return s == SEARCH && interims < INTERIMS;
   endfunction
 
   // The outputs after a decision show the verdict that the logic took, except after a top check
@@ -252,6 +266,8 @@ module aegboost_ctrl_tb;
     string model_text;
 
     prior = step;
+    if (prior == SEARCH)
+      search_log = {search_log, $sformatf(" %0d/%0d%s", trial, interims + 1, pass ? "p" : "f")};
     if (pass) model_text = "passes";
     else model_text = "fails";
     model_text = $sformatf("model %s at code %0d (strobe %.4f V, trip %.4f V)", model_text, trial, level,
@@ -307,6 +323,7 @@ module aegboost_ctrl_tb;
     endcase
 
     since = cycle;
+    interims = 0;
     slack = 0;
     if (int'(code) !== trial || cal_done !== (step == DONE) || no_pass !== expect_no_pass) begin
       diverged = 1'b1;
@@ -432,7 +449,14 @@ module aegboost_ctrl_tb;
           check(cycle - open_cycle == 32 && strobe_cycle - open_cycle == 30 && cmp_clk === 1'b0,
                 $sformatf("window of %0d cycles with the strobe at cycle %0d, expected 32 and 30",
                           cycle - open_cycle, strobe_cycle - open_cycle));
-          decide(model_pass, model_level, last_no_pass);
+          if (interim_window(step) && model_pass) begin
+            interim_passes++;
+            interims++;
+            if (stray == "") stray = held_outputs();
+          end else begin
+            if (interim_window(step)) interim_fails++;
+            decide(model_pass, model_level, last_no_pass);
+          end
         end
       end else if (!diverged && !in_window && cycle >= quiet_until && stray == "") begin
         stray = held_outputs();
@@ -497,6 +521,7 @@ module aegboost_ctrl_tb;
     expected_code = lowest_passing(level);
     done_seen = 1'b0;
     trials = "";
+    search_log = "";
     stray = "";
     windows = 0;
     check(strobe_rising(level), $sformatf("corner %s at %.2f V has strobe levels that do not rise with the code",
@@ -597,6 +622,44 @@ module aegboost_ctrl_tb;
       finish_calibration(longint'(5 * starts[i] / REF_PERIOD) + CASE_CYCLES);
       end_case(0.35);
     end
+
+    // search trials, as code/windows: code 5 passes after five high intermediate windows, and
+    // codes 2 and 4 fail at their first
+    begin_case("search_trials", 1, 0.35, 0.0, 1'b0, 4'd0);
+    finish_calibration(CASE_CYCLES);
+    check(search_log == " 5/6p 2/1f 4/1f", $sformatf("search trials%s, expected 5/6p 2/1f 4/1f", search_log));
+    end_case(0.35);
+
+    // The trip is raised after code 5 has passed two intermediate windows, so its third ends the
+    // trial as failed. The search then goes on above code 5, which it can no longer choose.
+    begin_case("interim_fail", 1, 0.35, 0.0, 1'b0, 4'd0);
+    for (int i = 0; i < CASE_CYCLES && !(step == SEARCH && trial == 5 && interims == 2); i++) cycles(1);
+    model.v_trip = 2.5;
+    for (int i = 0; i < CASE_CYCLES && step == SEARCH && trial == 5; i++) cycles(1);
+    use_corner(1);
+    expected_code = 6;
+    finish_calibration(CASE_CYCLES);
+    check(search_log == " 5/3f 8/6p 7/6p 6/6p",
+          $sformatf("search trials%s, expected 5/3f 8/6p 7/6p 6/6p", search_log));
+    end_case(0.35);
+
+    // reset in an intermediate window closes it, and the calibration starts again at code 11
+    begin_case("reset_interim", 1, 0.40, 0.0, 1'b0, 4'd0);
+    for (int i = 0; i < CASE_CYCLES && !(step == SEARCH && interims == 1 && in_window); i++) cycles(1);
+    cycles(10);
+    watching = 1'b0;
+    in_window = 1'b0;
+    rst_n = 1'b0;
+    cycles(2);
+    check(sense_en_n === 1'b1 && cmp_clk === 1'b0 && int'(code) === CODE_CHECK && cal_done === 1'b0
+          && no_pass === 1'b0,
+          $sformatf("in reset from an intermediate window: sense_en_n %b cmp_clk %b code %0d cal_done %b no_pass %b",
+                    sense_en_n, cmp_clk, code, cal_done, no_pass));
+    rst_n = 1'b1;
+    expect_restart();
+    watching = 1'b1;
+    finish_calibration(CASE_CYCLES);
+    end_case(0.40);
 
     // recal after cal_done, with the input raised
     begin_case("recal_done", 1, 0.35, 0.0, 1'b0, 4'd0);

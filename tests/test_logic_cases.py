@@ -22,6 +22,7 @@ CASES = [
     "recal",
     "window",
     "strobe_phase",
+    "interim_windows",
     "recheck_pass",
     "slow_start_700us",
     "pump_period",

@@ -8,6 +8,12 @@ module ctrl_cases_tb;
   localparam realtime SETTLE = 150_000.0;       // input present before any pass
   localparam realtime LIMIT = 3_000_000.0;      // input applied to calibration done
   localparam longint LIMIT_CYCLES = 9600;       // 3 ms of reference cycles
+  localparam int INTERVAL = 256;                // intermediate windows of a search trial
+  localparam int INTERIMS = 5;
+
+  // window codes of a passing search trial, five intermediate windows and the last
+  localparam string PASSING_5 = " 5 5 5 5 5 5";
+  localparam string PASSING_4 = " 4 4 4 4 4 4";
 
   // DUT
   logic       clk_ref = 1'b0;
@@ -317,7 +323,7 @@ module ctrl_cases_tb;
     // typical: lowest passing code 4
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 11 5 2 4 3");
+    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
     windows = window_open.size();
     run_cycles(2000);
     why = {why, check_idle(windows)};
@@ -326,7 +332,7 @@ module ctrl_cases_tb;
     // every code passes
     begin_case(0, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(0, " 11 5 2 1 0");
+    why = check_finish(0, {" 11", PASSING_5, " 2 2 2 2 2 2 1 1 1 1 1 1 0 0 0 0 0 0"});
     report("all_pass", why);
 
     // lowest passing code 11
@@ -408,7 +414,7 @@ module ctrl_cases_tb;
     // recal restarts a calibration
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 11 5 2 4 3");
+    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
     run_cycles(500);
     lowest = 9;
     windows = window_open.size();
@@ -444,7 +450,7 @@ module ctrl_cases_tb;
           why = {why, $sformatf(" window closes at cycle %0d;", window_close[i] - window_open[i])};
       end
       if (window_code[1] != 5) why = {why, " cycle 31 sample not taken as a pass;"};
-      if (!wait_fits(window_open[1] - window_close[0], window_code[1], 1500))
+      if (!wait_fits(window_open[1] - window_close[0], window_code[1], INTERVAL))
         why = {why, $sformatf(" wait %0d cycles;", window_open[1] - window_close[0])};
     end
     report("window", why);
@@ -460,10 +466,33 @@ module ctrl_cases_tb;
     end
     report("strobe_phase", why);
 
+    // search trial windows: code 5 passes through its intermediate windows every INTERVAL cycles
+    // and its last after the long wait, code 2 ends as failed at its first
+    begin_case(4, 0.0, 1'b0, 4'd0);
+    wait_done(LIMIT_CYCLES + 100);
+    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
+    if (why == "") begin
+      for (int k = 1; k <= INTERIMS + 1; k++) begin
+        wait_length = window_open[k] - window_close[0];
+        if (!wait_fits(wait_length, 5, (k <= INTERIMS) ? INTERVAL * k : 1500))
+          why = {why, $sformatf(" window %0d of code 5 opened %0d cycles into the trial;", k, wait_length)};
+      end
+      if (!wait_fits(window_open[INTERIMS + 2] - window_close[INTERIMS + 1], 2, INTERVAL))
+        why = {why, $sformatf(" window of code 2 opened %0d cycles into the trial;",
+                              window_open[INTERIMS + 2] - window_close[INTERIMS + 1])};
+      // The code changes with the close of the deciding window only.
+      if (code_seen[0] != 5 || code_change[0] != window_close[0] || code_seen[1] != 2
+          || code_change[1] != window_close[INTERIMS + 1] || code_seen[2] != 4
+          || code_change[2] != window_close[INTERIMS + 2])
+        why = {why, " codes", code_text(), $sformatf(" changed at cycles %0d, %0d and %0d;", code_change[0],
+                                                      code_change[1], code_change[2])};
+    end
+    report("interim_windows", why);
+
     // slow start: code 11 fails its first check and passes the first recheck
     begin_case(4, 360_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 11 11 5 2 4 3");
+    why = check_finish(4, {" 11 11", PASSING_5, " 2", PASSING_4, " 3"});
     if (window_open.size() > 1 && !wait_fits(window_open[1] - window_close[0], 11, 256))
       why = {why, $sformatf(" recheck after %0d cycles;", window_open[1] - window_close[0])};
     if (no_pass_seen) why = {why, " no_pass rose;"};
@@ -472,7 +501,7 @@ module ctrl_cases_tb;
     // slow start: code 11 first passes 700 us after reset, at the last recheck
     begin_case(4, 550_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, " 11 11 11 11 5 2 4 3");
+    why = check_finish(4, {" 11 11 11 11", PASSING_5, " 2", PASSING_4, " 3"});
     if (no_pass_seen) why = {why, " no_pass rose;"};
     report("slow_start_700us", why);
 
