@@ -503,7 +503,8 @@ def _fit_key(source):
     digest = hashlib.sha256(f"{source:.6g}".encode())
     for path in (os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], ROOT / "benches/pump_driver.inc",
                  ROOT / "benches/pump_driver_core.inc",
-                 ROOT / "benches/trip.sp", ROOT / "benches/sense_window.inc", Path(__file__)):
+                 ROOT / "benches/trip.sp", ROOT / "benches/sense_window.inc", ROOT / "benches/sense_path.inc",
+                 Path(__file__)):
         text = Path(path).read_text()
         digest.update("\n".join(line for line in text.splitlines() if not line.startswith("*")).encode())
     return digest.hexdigest()[:20]

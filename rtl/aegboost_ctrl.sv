@@ -36,7 +36,7 @@ module aegboost_ctrl (
   // the first low decision. A failing code at the slow corner pulls vout down by about 1 mV/us,
   // so 256 cycles (80 us) end it within about 80 mV under the trip. Each window loads vout with
   // the divider for 32 cycles, about 17 nA on average at this interval, and the sense path's
-  // rail current stays at a few nA against its 0.2 uA limit.
+  // rail current stays under 2 nA at typical against its 0.2 uA limit.
   localparam int unsigned INTERVAL = 256;
   localparam int unsigned INTERIMS = (WAIT_LONG - WINDOW - 16) / INTERVAL;  // all closed before the last window
 
