@@ -91,25 +91,27 @@ A pump starting slowly from zero can miss the first strobe at code 11 (near 479 
 | check | 11 | 1500 |
 | recheck, up to three | 11 | 256 |
 | code 15 | 15 | 256 |
-| search | 5, then by the search | 1500 |
+| search | 5, then by the search | 1500, with a window every 256 |
 
-Every wait is followed by a sense window. sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. The window opens only when the pump divider is at the count that puts cycle 30 in the last reference cycle of a pump half period, so the comparator always sees vout at the bottom of its ripple. This lengthens a wait by at most 15 - code cycles.
+Every wait ends with a sense window. sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. The window opens only when the pump divider is at the count that puts cycle 30 in the last reference cycle of a pump half period, so the comparator always sees vout at the bottom of its ripple. This lengthens a wait by at most 15 - code cycles.
 
-Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code:
+A search trial also senses during its wait. Intermediate windows open 256, 512, 768, 1024 and 1280 cycles after the trial's code is set, aligned to the pump divider in the same way, and the count of the wait runs on through them, so the last window opens when it would without them. A low decision in an intermediate window ends the trial as failed and the search moves on at once. A high one leaves the trial waiting, and a trial passes only on its last window. A failing code at the slow corner pulls the output down by about 1 mV/us, so its trial is ended before the output falls much more than 80 mV under the trip. Without intermediate windows, the whole wait at code 5 took the output of the whole circuit at that corner from 1.36 to 0.88 V, and codes 8 and 10 then failed while it recovered (design note "A low trial code at ss_cold drags the output down, and top reads it still rising"). Note that a trial after a failed one starts under the trip and must rise over it by its first intermediate window, 80 us in. Each window loads the output with the divider's 10 MOhm for 32 cycles, which is about 17 nA on average over a passing trial.
 
-| code 11 first passes | decided at | cal_done |
-|---|---|---|
-| before the check's strobe (479 us) | check | 2.40 ms |
-| 479 to 569 us | first recheck | 2.49 ms |
-| 569 to 660 us | second recheck | 2.58 ms |
-| 660 to 750 us | third recheck | 2.67 ms |
-| 750 us to 1.32 ms | check after code 15 | 3.24 ms |
+Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code, and for a lowest passing code of 11, where the search's three trials (codes 5, 8 and 10) each fail at their first intermediate window:
 
-A pass at recheck j ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 11 within the recheck window, between 479 and 750 us, the worst case is therefore a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.673 ms at worst by running the logic in Icarus with the first pass of code 11 swept over that window in 0.5 us steps, for every lowest passing code from 0 to 11. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 569 and 700 us would then go through code 15 and end at 3.06 ms. When only code 15 passes, calibration ends at 1.68 ms.
+| code 11 first passes | decided at | cal_done, worst | cal_done, lowest passing code 11 |
+|---|---|---|---|
+| before the check's strobe (479 us) | check | 2.40 ms | 0.75 ms |
+| 479 to 569 us | first recheck | 2.49 ms | 0.84 ms |
+| 569 to 660 us | second recheck | 2.58 ms | 0.93 ms |
+| 660 to 750 us | third recheck | 2.67 ms | 1.02 ms |
+| 750 us to 1.32 ms | check after code 15 | 3.24 ms | 1.59 ms |
+
+A trial that passes takes its whole wait and window, 1532 cycles, and one that fails at its first intermediate window ends after 288. The worst case is therefore a search whose four trials all pass (lowest passing code 0), and a pass at recheck j then ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 11 within the recheck window, between 479 and 750 us, the worst case is a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.673 ms at worst by running the logic in Icarus with the first pass of code 11 swept over that window in 0.5 us steps, and from 0 to 1.4 ms in 5 us steps for the other rows, for every lowest passing code from 0 to 11. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 569 and 700 us would then go through code 15 and end at 3.06 ms. When only code 15 passes, calibration ends at 1.68 ms.
 
 The driver's wide segment is clocked by clk_wide_up, clk_wide_up_n, clk_wide_down and clk_wide_down_n, which are registered on the same reference edge as clk_pump and clk_pump_n. At code 8 (CODE_WIDE) and above, clk_wide_up and clk_wide_down equal clk_pump and the two _n outputs equal clk_pump_n. Below code 8, and in reset, the up pair is held at 0 and the down pair at 1. The code is taken where the divider loads it at a half-period boundary, so the segment joins or leaves only where a half period starts and no pulse is cut short.
 
-The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode and the code-15 rule, and checks every decision against the model's output at the strobe. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
+The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode and the code-15 rule, and checks every decision against the model's output at the strobe, in intermediate windows too. Its directed cases include a search in which code 5 passes through its intermediate windows and codes 2 and 4 fail at their first, a trial ended by a low decision in its third intermediate window, and a reset in an intermediate window. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset, and again through a search that is reset in an intermediate window and then runs through once more. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
 
 ## Model
 
@@ -123,7 +125,7 @@ The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` 
 | top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, settle and measure over whole pump periods, 3.3 ms, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | about 18 min at tt and ff_hot, 24 min at ss_cold, 30 min at the 0.30 V stretch point |
 | startup | deck | whole circuit from all nodes at zero, manual code 15, 550 us | about 13 to 15 min |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | about 20 s a sample |
-| sense_current | deck | divider and comparator through one calibration's five windows | about 10 s |
+| sense_current | deck | divider and comparator through the 28 windows of the calibration with the most windows for its length (three rechecks, then four trials that pass) | about 25 s in one `signoff sim` run, not yet timed in CI |
 | pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | 0.5 to 5.6 min a code, most at code 15 and at ss_cold code 14 |
 | code_step | deck | settled output at codes 10 and 11, 1 ms each | about 2 to 3.5 min |
 | phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, 1 ms | about 1 to 1.7 min |
