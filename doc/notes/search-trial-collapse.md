@@ -12,4 +12,6 @@ Run: `signoff sim signoff/aegboost.toml top --corner ss_cold --at vin=0.35` on t
 
 Cause: below code 8 only the driver's base segment runs, and at ss_cold it does not hold 1 uA (the model's fit runs at ss_cold collapse to below 0.1 V at code 6 with 0.9 uA and at code 2 with 0.9 uA). The first trial of the binary search, code 5, pulls the output far under the trip, and from there the pump rises with a time constant near a millisecond, against the tens of microseconds that N C_out (R_on + R_eq/2) gives. Codes 8 and 10, which hold the trip in a run from 1.30 V (1.313 V at code 8 in a scratch run of the schematic pump), fail their windows while recovering, so the search ends at its top code. The output over the last two 147 us windows rose by 5.3 mV, so the figures read at 3.15 ms are below the settled ones.
 
-Fix: the logic now opens an intermediate sense window every 256 reference cycles of a search trial's wait, and a low decision there ends the trial as failed. A failing code falls about 1 mV/us at ss_cold, so the trial should end within about 80 mV under the trip instead of at 0.88 V. The next trial then starts under the trip and must be over it at its first intermediate window, 80 us in, where it had the whole wait before. Whether codes 8 and 10 manage that at ss_cold rests on how fast the pump recovers from that depth, which no run has shown yet. The logic bench, the flow and sense_current were run on this logic; top at ss_cold was not, so the output and drift figures above still stand. The top bench prints the drift of its window mean (vout_drift_mv) and the project row `top_settled` bounds it at 1 mV, so this stays visible in signoff/pending until top is rerun. Other ways to close it are a base segment that holds 1 uA at ss_cold (at a cost at ff_hot, doc/notes/driver-held-segment-leak.md) or a longer top run at ss_cold, which costs about 10 CPU minutes a millisecond there.
+Fix: the logic opens an intermediate sense window every 256 reference cycles of a search trial's wait, and a low decision there ends the trial as failed, so a failing code pulls the output only a little under the trip. The next trial then starts under the trip and must be over it by its first intermediate window, 80 us in, so at ss_cold codes 8 and 10 fail their first windows as they failed their whole waits before, and the search still ends at code 11; but it ends sooner and from a shallow dip. The top bench also runs on past 3.3 ms until its window mean has settled (two windows under 0.5 mV, at most 8 ms).
+
+`signoff sim signoff/aegboost.toml top --corner ss_cold --at vin=0.35` on commit db15bca (this logic, the digital reference clock of doc/notes/cosim-digital-clock.md): code 11 after the check and three trials that each failed at their first intermediate window, cal_done at 0.753 ms instead of 1.92 ms, and at 3.3 ms 1.3319 V, 43.4 %, 2.4 mV of ripple, drifting 0.19 mV over the last window. The run needed no window past 3.3 ms, and top_settled is met at ss_cold.
