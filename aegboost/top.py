@@ -22,8 +22,9 @@ from aegboost.fit import C_FLY, C_OUT, STAGES
 ROOT = Path(__file__).resolve().parent.parent
 LOAD = 1e-6
 SETTLING_TAUS = 5
-STOP = 3.3e-3                 # calibration (2.4 ms on the normal path), settling and measurement
-STOP_MAX = 8e-3               # last end of a run whose output is still moving
+FIRST_END = 1e-3              # earliest end of a run
+STOP = 3.3e-3                 # end of a run whose calibration has not finished
+STOP_MAX = 8e-3               # end of a run whose output is still moving
 MEASURE_SECONDS = 150e-6      # whole pump periods within the last 150 us
 SETTLED_STEP = 0.5e-3         # largest change of the window mean over each of the last two windows
 VECTORS = ["i(vharvester)", "i(vdriver_meter)", "v(code3)", "v(code2)", "v(code1)", "v(code0)",
@@ -78,11 +79,13 @@ set numdgt=12
 save {' '.join(VECTORS)}
 
 * TIMING
-* The run goes to {STOP * 1e3:g} ms, and from there on window by window while cal_done is high and the
-* output's mean has moved {SETTLED_STEP * 1e3:g} mV or more over either of the last two windows, up to
-* {STOP_MAX * 1e3:g} ms. A window is the whole periods of the chosen code within {MEASURE_SECONDS * 1e6:g} us.
+* The run goes window by window from {FIRST_END * 1e3:g} ms. It ends at the first window end at which cal_done
+* has been high for {SETTLING_TAUS} output time constants and three windows, and the output's mean has moved
+* less than {SETTLED_STEP * 1e3:g} mV over each of the last two windows; at {STOP * 1e3:g} ms when cal_done is
+* still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
+* code within {MEASURE_SECONDS * 1e6:g} us, or {MEASURE_SECONDS * 1e6:g} us while the calibration runs.
 let half = {supply / 2}
-let t_end = {STOP}
+let t_end = {FIRST_END}
 let t_cap = {STOP_MAX}
 let windows = 0
 stop when time > $&t_end
@@ -90,7 +93,18 @@ tran 50n $&t_cap
 while t_end < t_cap
   let last = length(time) - 1
   if v(cal_done)[last] lt half
-    break
+    if t_end ge {STOP}
+      break
+    end
+    let t_end = t_end + {MEASURE_SECONDS}
+    if t_end gt {STOP}
+      let t_end = {STOP}
+    end
+    let windows = windows + 1
+    delete all
+    stop when time > $&t_end
+    resume
+    continue
   end
   let code = 8*(v(code3)[last] gt half) + 4*(v(code2)[last] gt half) + 2*(v(code1)[last] gt half) + (v(code0)[last] gt half)
   let period = 2*(16 - code)/3.2e6
