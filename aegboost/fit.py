@@ -2,8 +2,11 @@
 
 The settled output V_out = V_in + N(alpha V_in - (I_L + I_x)(R_on + R_eq/2)) is linear in alpha and I_x once
 the switch resistances of the driver's two segments are fixed, so those are found by a search and the other
-two by least squares at each trial. The input current (N+1) I_L + I_0 + k_f f is linear in each segment's
-I_0 and k_f.
+two by least squares at each trial. The input current I_L + N I_L + I_0 + k_f f tanh(1/(4 f t_edge)) is
+linear in each segment's I_0 and k_f once the edge time constant is fixed, which a search finds in the same
+way. The current through a segment saturates at its I_sat, read from the fit points where the pump
+collapsed; once the transfers N I_L leave the segment too little for its own switching, the output
+collapses to the segment's level V_c.
 """
 
 import fcntl
@@ -30,14 +33,23 @@ REFERENCE_HZ = 3.2e6
 TRIP_NOMINAL = 1.30
 CODE_WIDE = 8                 # lowest code that clocks the driver's wide segment, as in rtl/aegboost_ctrl.sv
 
-# Three points in each segment of the driver, at two codes and two loads, so that each segment's I_0
-# and k_f are determined and the four output constants (alpha, I_x and the two switch resistances)
-# are fitted to six points. Four points, one at each code and load, fitted the four constants
-# exactly and missed codes 0 and 15 by 64 to 108 mV at tt and ff_hot (doc/notes/model-segment-fit.md).
-FIT_POINTS = ((2, 0.5e-6), (2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (14, 0.5e-6), (14, 0.9e-6))
+# Three points in the base segment and four in the wide one, at two loads in each, so that each
+# segment's I_0 and k_f are determined and the four output constants (alpha, I_x and the two switch
+# resistances) are fitted to seven points. Four points, one at each code and load, fitted the four
+# constants exactly and missed codes 0 and 15 by 64 to 108 mV at tt and ff_hot
+# (doc/notes/model-segment-fit.md). The wide segment has both loads at code 8 because at ss_cold it
+# saturates at code 14.
+OUTPUT_POINTS = ((2, 0.5e-6), (2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (8, 0.9e-6), (14, 0.5e-6), (14, 0.9e-6))
+
+# The edge time constant shows only at code 15, so a point there at half the compared load enters the
+# input fit, and the saturation and collapse where it collapses. It stays out of the output fit, so
+# that the compared output at code 15 is still a prediction of the output equation.
+EDGE_POINT = (15, 0.5e-6)
+FIT_POINTS = OUTPUT_POINTS + (EDGE_POINT,)
 START_CODE = 11               # the logic's check code
 START_STOP = 2e-3             # longest run from zero
 R_ON_RANGE = (10.0, 1e6)      # search range of the switch resistance, ohm
+T_EDGE_RANGE = (1e-9, 1e-6)   # search range of the edge time constant, s
 TIME_STEP = "20n"
 
 # SETTLING
@@ -78,10 +90,21 @@ class Model:
     r_on_wide: float | None = None     # each None follows its base value, as in rtl/pump_model.sv
     i_0_wide: float | None = None
     k_f_wide: float | None = None
+    t_edge: float = 0.0                # zero for edges that always finish
+    i_sat: float = math.inf            # infinite for a segment that lifted at every fit point
+    i_sat_wide: float = math.inf
+    v_collapse: float = 0.0
+    v_collapse_wide: float = 0.0
+    swing_min: float = 0.0
 
     def plusargs(self):
         names = ["alpha", "r_on", "i_x", "i_0", "k_f", "t_delay", "tau_start", "v_trip"]
         names += [name for name in ("r_on_wide", "i_0_wide", "k_f_wide") if getattr(self, name) is not None]
+        names += [name for name in ("t_edge",) if self.t_edge > 0]
+        for segment in ("", "_wide"):
+            if math.isfinite(getattr(self, f"i_sat{segment}")):
+                names += [f"i_sat{segment}", f"v_collapse{segment}"]
+        names += [name for name in ("swing_min",) if self.swing_min > 0]
         return [f"+{name}={getattr(self, name):.9e}" for name in names]
 
 
@@ -106,9 +129,41 @@ def switch_resistance(model, code):
     return segment_value(model, code, "r_on")
 
 
+def edge_share(t_edge, code):
+    """Share of its full swing that an inner node of the driver reaches in a half period, for edges of time
+    constant t_edge; the switching charge a cycle falls by the same share."""
+    return math.tanh(1 / (4 * pump_hz(code) * t_edge)) if t_edge > 0 else 1.0
+
+
 def idle_current(model, code):
-    """Input current beyond the transfer, I_0 + k_f f, of the segments that run at the code."""
-    return segment_value(model, code, "i_0") + segment_value(model, code, "k_f") * pump_hz(code)
+    """Input current beyond the transfer, I_0 + k_f f tanh(1/(4 f t_edge)), of the segments that run at
+    the code."""
+    per_hz = segment_value(model, code, "k_f") * edge_share(model.t_edge, code)
+    return segment_value(model, code, "i_0") + per_hz * pump_hz(code)
+
+
+def saturation_current(model, code):
+    return model.i_sat_wide if wide(code) else model.i_sat
+
+
+def segment_current(model, code, load):
+    """Current that the running segments pass: the N transfers of the load and their own idle current, up
+    to the saturation current I_sat."""
+    return min(STAGES * load + idle_current(model, code), saturation_current(model, code))
+
+
+def swing_share(model, code, load):
+    """Share of the full phase swing, s = (I_sat - N I_L) / (I_0 + k_f f ...), at most 1. A saturated
+    segment still passes the transfers and loses swing, and with it idle current."""
+    idle = idle_current(model, code)
+    spare = saturation_current(model, code) - STAGES * load
+    if spare >= idle:
+        return 1.0
+    return spare / idle if idle > 0 else 0.0
+
+
+def collapse_level(model, code):
+    return model.v_collapse_wide if wide(code) else model.v_collapse
 
 
 def r_eq_half(code, r_on):
@@ -117,7 +172,7 @@ def r_eq_half(code, r_on):
 
 
 def input_current(model, code, load):
-    return (STAGES + 1) * load + idle_current(model, code)
+    return load + segment_current(model, code, load)
 
 
 def input_level(model, source, code, load):
@@ -125,6 +180,14 @@ def input_level(model, source, code, load):
 
 
 def settled_output(model, source, code, load):
+    """V_in + N(alpha V_in - (I_L + I_x)(R_on + R_eq/2)), or the collapse level V_c once the swing share
+    is at or below swing_min, where the pump's switches no longer turn on.
+
+    The swing share decides the collapse only. As a factor on alpha it drove the fit at ss_cold to
+    alpha = 1.6 (doc/notes/model-segment-fit.md).
+    """
+    if swing_share(model, code, load) <= model.swing_min:
+        return collapse_level(model, code)
     r_on = switch_resistance(model, code)
     v_in = input_level(model, source, code, load)
     v_out = v_in + STAGES * (model.alpha * v_in - (load + model.i_x) * (r_on + r_eq_half(code, r_on)))
@@ -137,6 +200,16 @@ def _segments(points):
     base = [p for p in points if not wide(p.code)]
     upper = [p for p in points if wide(p.code)]
     return base, upper
+
+
+def lifts(point):
+    """Whether the pump still lifts at a fitted point; a segment that cannot pass the current leaves the
+    output under its input."""
+    return point.vout > point.vin
+
+
+def edge_point(point):
+    return point.code == EDGE_POINT[0] and math.isclose(point.load, EDGE_POINT[1])
 
 
 def _output_terms(points, r_on, r_on_wide):
@@ -175,17 +248,23 @@ def _golden(error, low, high):
 
 def fit_output(points):
     """alpha, R_on of the base and of the wide segment, I_x and the RMS error in volts of the settled
-    output at the fitted points."""
-    base, upper = _segments(points)
+    output at the fitted points where the pump lifts, the edge point left out."""
+    lifting = [p for p in points if lifts(p) and not edge_point(p)]
+    base, upper = _segments(lifting)
     for name, segment in (("base", base), ("wide", upper)):
-        if len({p.load for p in segment}) < 2:
-            raise FitError(f"the output fit needs two loads in the {name} segment (codes "
+        if not segment:
+            raise FitError(f"the output fit needs a point that lifts in the {name} segment (codes "
                            f"{'below' if name == 'base' else 'from'} {CODE_WIDE})")
+    if len({p.load for p in upper}) < 2:
+        raise FitError(f"the output fit needs two loads in the wide segment (codes from {CODE_WIDE})")
+
+    def error(r_on, r_on_wide):
+        return _output_residual(lifting, r_on, r_on_wide)[0]
 
     # R_on at the lower end of the range is a switch negligible against R_eq/2, a fit that has
     # converged on its bound; at the upper end the output does not follow the equation.
     grid = np.geomspace(*R_ON_RANGE, 121)
-    errors = np.array([[_output_residual(points, r, w)[0] for w in grid] for r in grid])
+    errors = np.array([[error(r, w) for w in grid] for r in grid])
     best = np.unravel_index(int(np.argmin(errors)), errors.shape)
     for name, index in zip(("base", "wide"), best):
         if index == len(grid) - 1:
@@ -197,32 +276,100 @@ def fit_output(points):
     spans = [(math.log(grid[max(index - 1, 0)]), math.log(grid[min(index + 1, len(grid) - 1)])) for index in best]
     for _ in range(4):
         if best[0] > 0:
-            r_on = _golden(lambda r: _output_residual(points, r, r_on_wide)[0], *spans[0])
+            r_on = _golden(lambda r: error(r, r_on_wide), *spans[0])
         if best[1] > 0:
-            r_on_wide = _golden(lambda w: _output_residual(points, r_on, w)[0], *spans[1])
-    rms, (alpha, i_x) = _output_residual(points, r_on, r_on_wide)
+            r_on_wide = _golden(lambda w: error(r_on, w), *spans[1])
+    rms, (alpha, i_x) = _output_residual(lifting, r_on, r_on_wide)
     if not 0.2 < alpha < 1.5:
         raise FitError(f"the output fit gave alpha = {alpha:.3g}, outside 0.2 to 1.5")
     return float(alpha), r_on, r_on_wide, float(i_x), rms
 
 
-def _input_segment(points, name):
-    if len({p.code for p in points}) < 2:
-        raise FitError(f"the input fit needs two codes in the {name} segment")
-    rows = np.array([[1.0, pump_hz(p.code)] for p in points])
+def fit_saturation(points):
+    """I_sat of the base and of the wide segment: the mean current through the segment, I_in - I_L, at
+    its collapsed points, where it passes all it can. Infinite for a segment that lifted at every point."""
+    limits = []
+    for segment in _segments([p for p in points if not lifts(p)]):
+        limits.append(float(np.mean([p.i_in - p.load for p in segment])) if segment else math.inf)
+    return tuple(limits)
+
+
+def _input_segment(points, t_edge):
+    """I_0, k_f and the errors at the points. A segment that lifts unsaturated at one code only gets a
+    constant current, k_f = 0."""
     target = np.array([p.i_in - (STAGES + 1) * p.load for p in points])
+    if len({p.code for p in points}) < 2:
+        i_0 = float(np.mean(target))
+        return i_0, 0.0, i_0 - target
+    rows = np.array([[1.0, pump_hz(p.code) * edge_share(t_edge, p.code)] for p in points])
     (i_0, k_f), *_ = np.linalg.lstsq(rows, target, rcond=None)
     return float(i_0), float(k_f), rows @ np.array([i_0, k_f]) - target
 
 
-def fit_input(points):
-    """I_0 and k_f of the base and of the wide segment, and the RMS error in amperes of the input
-    current at the fitted points."""
-    base, upper = _segments(points)
-    i_0, k_f, base_error = _input_segment(base, "base")
-    i_0_wide, k_f_wide, wide_error = _input_segment(upper, "wide")
+def _input_wide(points):
+    """I_0, k_f, t_edge and the errors of the wide segment. Only it runs at the top codes, where the
+    edges take a share of the half period, so t_edge is fitted when it has three codes; else it is zero."""
+    if len({p.code for p in points}) < 2:
+        raise FitError("the input fit needs two codes in the wide segment where it is not saturated")
+
+    def error(t_edge):
+        return float(np.sum(_input_segment(points, t_edge)[2] ** 2))
+
+    t_edge = 0.0
+    if len({p.code for p in points}) >= 3:
+        t_edge = _golden(error, *(math.log(value) for value in T_EDGE_RANGE))
+        if error(t_edge) >= error(0.0):
+            t_edge = 0.0
+    i_0, k_f, errors = _input_segment(points, t_edge)
+    return i_0, k_f, t_edge, errors
+
+
+def fit_input(points, i_sat=math.inf, i_sat_wide=math.inf):
+    """I_0 and k_f of the base and of the wide segment, the edge time constant, and the RMS error in
+    amperes of the input current at the points used.
+
+    The fit takes the points where the pump lifts and the segment is not saturated. A point whose
+    fitted N I_L + I_0 + k_f f ... exceeds its segment's I_sat is dropped and the segment refitted,
+    until no more are dropped.
+    """
+    base, upper = _segments([p for p in points if lifts(p)])
+    if not base:
+        raise FitError("the input fit needs a point that lifts in the base segment")
+    while True:
+        i_0_wide, k_f_wide, t_edge, wide_error = _input_wide(upper)
+        i_0, k_f, base_error = _input_segment(base, t_edge)
+        # only the input constants of this model are read
+        model = Model(1.0, 1.0, 0.0, i_0, k_f, 0.0, i_0_wide=i_0_wide, k_f_wide=k_f_wide, t_edge=t_edge)
+        used = [[p for p in segment if STAGES * p.load + idle_current(model, p.code) <= limit]
+                for segment, limit in ((base, i_sat), (upper, i_sat_wide))]
+        if used == [base, upper]:
+            break
+        if not used[0]:
+            raise FitError("every base point that lifts is saturated, so the input fit has none left")
+        base, upper = used
     rms = float(np.sqrt(np.mean(np.concatenate([base_error, wide_error]) ** 2)))
-    return i_0, k_f, i_0_wide, k_f_wide, rms
+    return i_0, k_f, i_0_wide, k_f_wide, t_edge, rms
+
+
+def fit_collapse(model, points):
+    """swing_min and the collapse level of each segment, set in the model.
+
+    swing_min lies midway between the smallest swing share of a point that lifts and the largest of
+    one that collapsed, from the model's own equations; V_c is the mean output of a segment's collapsed
+    points. Without a collapsed point, swing_min stays zero.
+    """
+    lost = [p for p in points if not lifts(p)]
+    if not lost:
+        return
+    lifting = min(swing_share(model, p.code, p.load) for p in points if lifts(p))
+    collapsed = max(swing_share(model, p.code, p.load) for p in lost)
+    if collapsed >= lifting:
+        raise FitError(f"a fit point collapsed at a swing share of {collapsed:.3g}, above the {lifting:.3g} "
+                       f"of one that lifts")
+    model.swing_min = max((lifting + collapsed) / 2, 0.0)
+    for suffix, segment in zip(("", "_wide"), _segments(lost)):
+        if segment:
+            setattr(model, f"v_collapse{suffix}", float(np.mean([p.vout for p in segment])))
 
 
 def crossing(time, values, level):
@@ -513,10 +660,17 @@ def _fit_runs(folder, source):
     points = []
     for code, load in FIT_POINTS:
         points.append(settled_run(folder, code, load, 1.30, source))
+    return fit_points(points, trip_run(folder))
+
+
+def fit_points(points, v_trip):
+    """The model's settled part from the fit points: output, saturation, input, then collapse."""
     alpha, r_on, r_on_wide, i_x, output_rms = fit_output(points)
-    i_0, k_f, i_0_wide, k_f_wide, input_rms = fit_input(points)
-    model = Model(alpha, r_on, i_x, i_0, k_f, trip_run(folder), r_on_wide=r_on_wide, i_0_wide=i_0_wide,
-                  k_f_wide=k_f_wide)
+    i_sat, i_sat_wide = fit_saturation(points)
+    i_0, k_f, i_0_wide, k_f_wide, t_edge, input_rms = fit_input(points, i_sat, i_sat_wide)
+    model = Model(alpha, r_on, i_x, i_0, k_f, v_trip, r_on_wide=r_on_wide, i_0_wide=i_0_wide, k_f_wide=k_f_wide,
+                  t_edge=t_edge, i_sat=i_sat, i_sat_wide=i_sat_wide)
+    fit_collapse(model, points)
     return model, points, output_rms, input_rms
 
 

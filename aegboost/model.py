@@ -5,6 +5,7 @@ Run by signoff as the command bench `model`, once a corner. Every figure that it
 corner's own transistor runs and the model fitted to them here.
 """
 
+import math
 import os
 import re
 import shutil
@@ -134,7 +135,14 @@ def main():
                "fit_drift_mv": max(abs(p.drift) for p in points) * 1e3,
                "fit_windows": max(p.windows for p in points),
                "t_delay_us": model.t_delay * 1e6, "tau_start_us": model.tau_start * 1e6,
-               "start_fit_rms_mv": start_rms * 1e3}
+               "start_fit_rms_mv": start_rms * 1e3, "t_edge_ns": model.t_edge * 1e9,
+               "collapsed_points": sum(not fit.lifts(p) for p in points)}
+    for suffix in ("", "_wide"):
+        if math.isfinite(getattr(model, f"i_sat{suffix}")):
+            figures[f"i_sat{suffix}_ua"] = getattr(model, f"i_sat{suffix}") * 1e6
+            figures[f"v_collapse{suffix}"] = getattr(model, f"v_collapse{suffix}")
+    if model.swing_min > 0:
+        figures["swing_min"] = model.swing_min
     transistor_rise = fit.crossing(time, vout, model.v_trip)
     model_rise = fit.model_rise_time(model, v_settled)
     if transistor_rise is not None and model_rise is not None:

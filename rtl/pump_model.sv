@@ -45,6 +45,16 @@ module pump_model (
   bit  i_0_wide_given = 1'b0;
   bit  k_f_wide_given = 1'b0;
 
+  // A segment's current saturates at i_sat only where it is given; each segment's own, never the other's.
+  real t_edge = 0.0;        // time constant of the driver's inner edges, s; zero for edges that finish
+  real i_sat = 0.0;         // largest current through the base segment, A
+  real i_sat_wide = 0.0;
+  real v_collapse = 0.0;    // output where the base segment has collapsed, V
+  real v_collapse_wide = 0.0;
+  real swing_min = 0.0;     // smallest share of the phase swing at which the pump still lifts
+  bit  i_sat_given = 1'b0;
+  bit  i_sat_wide_given = 1'b0;
+
   initial begin
     void'($value$plusargs("alpha=%f", alpha));
     void'($value$plusargs("r_on=%f", r_on));
@@ -59,6 +69,12 @@ module pump_model (
     r_on_wide_given = $value$plusargs("r_on_wide=%f", r_on_wide) != 0;
     i_0_wide_given  = $value$plusargs("i_0_wide=%f", i_0_wide) != 0;
     k_f_wide_given  = $value$plusargs("k_f_wide=%f", k_f_wide) != 0;
+    void'($value$plusargs("t_edge=%f", t_edge));
+    i_sat_given      = $value$plusargs("i_sat=%f", i_sat) != 0;
+    i_sat_wide_given = $value$plusargs("i_sat_wide=%f", i_sat_wide) != 0;
+    void'($value$plusargs("v_collapse=%f", v_collapse));
+    void'($value$plusargs("v_collapse_wide=%f", v_collapse_wide));
+    void'($value$plusargs("swing_min=%f", swing_min));
   end
 
   // EQUATIONS
@@ -78,13 +94,45 @@ module pump_model (
     return (wide(setting) && r_on_wide_given) ? r_on_wide : r_on;
   endfunction
 
-  // input current beyond the transfer, I_0 + k_f f, of the segments that run at the setting
+  // share of its full swing that an inner node of the driver reaches in a half period
+  function automatic real edge_share(input logic [3:0] setting);
+    return (t_edge > 0.0) ? $tanh(1.0 / (4.0 * pump_hz(setting) * t_edge)) : 1.0;
+  endfunction
+
+  // input current beyond the transfer, I_0 + k_f f tanh(1/(4 f t_edge)), of the segments that run
   function automatic real idle_current(input logic [3:0] setting);
     real zero_hz;
     real per_hz;
     zero_hz = (wide(setting) && i_0_wide_given) ? i_0_wide : i_0;
     per_hz = (wide(setting) && k_f_wide_given) ? k_f_wide : k_f;
-    return zero_hz + per_hz * pump_hz(setting);
+    return zero_hz + per_hz * edge_share(setting) * pump_hz(setting);
+  endfunction
+
+  function automatic bit saturates(input logic [3:0] setting);
+    return wide(setting) ? i_sat_wide_given : i_sat_given;
+  endfunction
+
+  function automatic real saturation_current(input logic [3:0] setting);
+    return wide(setting) ? i_sat_wide : i_sat;
+  endfunction
+
+  // N transfers of the load and the segments' own current, up to the saturation current
+  function automatic real segment_current(input logic [3:0] setting, input real load);
+    real wanted;
+    wanted = STAGES * load + idle_current(setting);
+    if (saturates(setting) && wanted > saturation_current(setting)) return saturation_current(setting);
+    return wanted;
+  endfunction
+
+  // A saturated segment still passes the transfers and loses swing, and with it idle current.
+  function automatic real swing_share(input logic [3:0] setting, input real load);
+    real idle;
+    real spare;
+    if (!saturates(setting)) return 1.0;
+    idle = idle_current(setting);
+    spare = saturation_current(setting) - STAGES * load;
+    if (spare >= idle) return 1.0;
+    return (idle > 0.0) ? spare / idle : 0.0;
   endfunction
 
   // half the equivalent resistance of a flying capacitor, incomplete transfer included
@@ -95,7 +143,7 @@ module pump_model (
   endfunction
 
   function automatic real input_current(input logic [3:0] setting, input real load);
-    return (STAGES + 1) * load + idle_current(setting);
+    return load + segment_current(setting, load);
   endfunction
 
   function automatic real input_level(input real source, input logic [3:0] setting, input real load);
@@ -105,11 +153,14 @@ module pump_model (
     return (v_in > 0.0) ? v_in : 0.0;
   endfunction
 
+  // Where the swing share is at or below swing_min the pump's switches no longer turn on, and the
+  // output rests at the segment's collapse level.
   function automatic real settled(input real source, input logic [3:0] setting, input real load);
     real v_in;
     real v_out;
     v_in = input_level(source, setting, load);
     if (v_in <= 0.0) return 0.0;
+    if (swing_share(setting, load) <= swing_min) return wide(setting) ? v_collapse_wide : v_collapse;
     v_out = v_in + STAGES * (alpha * v_in - (load + i_x) * (switch_resistance(setting) + r_eq_half(setting)));
     return (v_out > 0.0) ? v_out : 0.0;
   endfunction

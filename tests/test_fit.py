@@ -1,4 +1,5 @@
 import math
+import shutil
 
 import numpy as np
 import pytest
@@ -76,16 +77,20 @@ def test_output_fit_tells_a_factor_of_two():
         assert r_on_wide == pytest.approx(value, rel=1e-3)
 
 
-def test_output_fit_needs_two_loads_in_each_segment():
-    with pytest.raises(fit.FitError, match="two loads in the base segment"):
-        fit.fit_output(points_of(TRUE, ((2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (14, 0.9e-6))))
+def test_output_fit_needs_a_lifting_point_in_each_segment_and_two_wide_loads():
     with pytest.raises(fit.FitError, match="two loads in the wide segment"):
         fit.fit_output(points_of(TRUE, ((2, 0.5e-6), (6, 0.9e-6), (8, 0.9e-6), (14, 0.9e-6))))
+    points = points_of(TRUE)
+    for point in points:
+        if not fit.wide(point.code):
+            point.vout = 0.08
+    with pytest.raises(fit.FitError, match="lifts in the base segment"):
+        fit.fit_output(points)
 
 
 def test_output_fit_fails_off_range():
     # a load line of 3 MOhm a stage at every code, beyond any switch in range
-    points = [fit.Settled(code, load, 1.5 - fit.STAGES * 3e6 * (load - 0.5e-6), 0.34, 5e-6, 0.0)
+    points = [fit.Settled(code, load, 6.0 - fit.STAGES * 3e6 * (load - 0.5e-6), 0.34, 5e-6, 0.0)
               for code, load in fit.FIT_POINTS]
     with pytest.raises(fit.FitError, match="did not converge"):
         fit.fit_output(points)
@@ -106,17 +111,82 @@ def test_output_fit_keeps_the_stage_loss_positive():
 
 
 def test_input_fit_recovers_parameters():
-    i_0, k_f, i_0_wide, k_f_wide, rms = fit.fit_input(points_of(TRUE))
+    i_0, k_f, i_0_wide, k_f_wide, t_edge, rms = fit.fit_input(points_of(TRUE))
     assert i_0 == pytest.approx(TRUE.i_0, rel=1e-6)
     assert k_f == pytest.approx(TRUE.k_f, rel=1e-6)
     assert i_0_wide == pytest.approx(TRUE.i_0_wide, rel=1e-6)
     assert k_f_wide == pytest.approx(TRUE.k_f_wide, rel=1e-6)
+    assert t_edge == 0.0
     assert rms < 1e-12
+
+
+def test_input_fit_recovers_the_edge_time_constant():
+    truth = with_values(t_edge=120e-9)
+    assert fit.edge_share(truth.t_edge, 15) == pytest.approx(math.tanh(1 / (4 * 1.6e6 * 120e-9)))
+    assert fit.idle_current(truth, 15) < fit.idle_current(TRUE, 15)
+    i_0, k_f, i_0_wide, k_f_wide, t_edge, rms = fit.fit_input(points_of(truth))
+    assert t_edge == pytest.approx(120e-9, rel=1e-3)
+    assert k_f_wide == pytest.approx(TRUE.k_f_wide, rel=1e-3)
+    assert i_0_wide == pytest.approx(TRUE.i_0_wide, rel=1e-3)
+    assert rms < 1e-11
 
 
 def test_input_fit_needs_two_codes_in_each_segment():
     with pytest.raises(fit.FitError, match="two codes in the wide segment"):
         fit.fit_input(points_of(TRUE, ((2, 0.5e-6), (6, 0.9e-6), (14, 0.5e-6), (14, 0.9e-6))))
+
+
+# SATURATION AND COLLAPSE
+
+SATURATED = with_values(i_sat=5.5e-6, v_collapse=0.08, swing_min=0.7)
+
+
+def test_saturated_segment_loses_swing_and_collapses():
+    # base segment: N I_L + I_0 + k_f f is 6.66 uA at code 2 and 0.9 uA, over its 5.5 uA
+    spare = 5.5e-6 - fit.STAGES * 0.9e-6
+    assert fit.swing_share(SATURATED, 2, 0.5e-6) == 1.0
+    assert fit.swing_share(SATURATED, 2, 0.9e-6) == pytest.approx(spare / fit.idle_current(SATURATED, 2))
+    assert fit.input_current(SATURATED, 2, 0.9e-6) == pytest.approx(0.9e-6 + 5.5e-6)
+    assert fit.settled_output(SATURATED, SOURCE, 2, 1e-6) == 0.08
+    assert fit.settled_output(SATURATED, SOURCE, 2, 0.5e-6) == fit.settled_output(TRUE, SOURCE, 2, 0.5e-6)
+    # the wide segment has no limit of its own
+    assert fit.swing_share(SATURATED, 14, 2e-6) == 1.0
+    assert "+i_sat=5.500000000e-06" in SATURATED.plusargs()
+    assert not any(arg.startswith("+i_sat_wide") for arg in SATURATED.plusargs())
+
+
+def test_collapsed_points_give_saturation_swing_and_level():
+    points = points_of(SATURATED)
+    assert [p.code for p in points if not fit.lifts(p)] == [2, 6]
+    fitted, *_ = fit.fit_points(points, 1.31)
+    assert fitted.i_sat == pytest.approx(np.mean([p.i_in - p.load for p in points if not fit.lifts(p)]))
+    assert fitted.i_sat_wide == math.inf
+    assert fitted.v_collapse == pytest.approx(0.08)
+    held = fit.swing_share(fitted, 2, 0.5e-6)
+    lost = max(fit.swing_share(fitted, code, 0.9e-6) for code in (2, 6))
+    assert fitted.swing_min == pytest.approx((held + lost) / 2)
+    for code in range(16):
+        assert fit.settled_output(fitted, SOURCE, code, 1e-6) == pytest.approx(
+            fit.settled_output(SATURATED, SOURCE, code, 1e-6), abs=2e-3)
+
+
+def test_a_point_that_collapsed_with_more_swing_fails_the_fit():
+    points = points_of(TRUE)
+    points[-1].vout = 0.01
+    points[-1].i_in += 1e-6
+    with pytest.raises(fit.FitError, match="collapsed at a swing share"):
+        fit.fit_points(points, 1.31)
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_logic_model_follows_the_equations_when_saturated(tmp_path):
+    # base codes collapse at 1 uA; code 15 saturates the wide segment and keeps 0.83 of its swing
+    truth = with_values(i_sat=5.5e-6, v_collapse=0.08, swing_min=0.7, t_edge=120e-9, i_sat_wide=25e-6,
+                        v_collapse_wide=0.01)
+    assert 0.8 < fit.swing_share(truth, 15, model.LOAD) < 0.9
+    case = model.calibrate(tmp_path, model.compile_logic(tmp_path), truth, "saturated", SOURCE)
+    model.check_table(truth, case, SOURCE)
+    assert case.settled[:fit.CODE_WIDE] == [0.08] * fit.CODE_WIDE
 
 
 # SETTLING
