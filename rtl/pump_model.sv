@@ -178,11 +178,13 @@ module pump_model (
   // OUTPUT
   // The output rests at zero until t_delay after the input arrives, rises with tau_start until it
   // first comes within SETTLED_BAND of its settled value, and then follows each code with the pump's
-  // own time constant.
+  // own time constant. A code at which the pump collapses starts it again: the output falls, and
+  // later rises, with tau_start, as the transistors recover over a millisecond and more.
   real  t_input;       // input arrival, s; negative while the input is absent
   real  t_last;
   logic rising;
   logic started;
+  logic collapsed;
   real  load_now;
   real  target;
   real  tau;
@@ -221,13 +223,15 @@ module pump_model (
       load_now = i_load + (sense_en_n ? 0.0 : vout / r_divider);
       vin = input_level(v_source, code, load_now);
       target = settled(v_source, code, load_now);
+      collapsed = swing_share(code, load_now) <= swing_min;
+      if (collapsed) started = 1'b0;
 
       if (t_input >= 0.0 && t_last - t_input >= t_delay) rising = 1'b1;
       if (!rising) target = 0.0;
       tau = started ? pump_tau(code) : tau_start;
 
       vout = vout + (target - vout) * (1.0 - $exp(-dt / tau));
-      if (rising && vout >= (1.0 - SETTLED_BAND) * target) started = 1'b1;
+      if (rising && !collapsed && vout >= (1.0 - SETTLED_BAND) * target) started = 1'b1;
     end
   end
 

@@ -189,6 +189,20 @@ def test_logic_model_follows_the_equations_when_saturated(tmp_path):
     assert case.settled[:fit.CODE_WIDE] == [0.08] * fit.CODE_WIDE
 
 
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
+def test_logic_model_restarts_slowly_after_a_collapse(tmp_path):
+    # From the trip level the search's first trial, code 5, collapses the base segment. With a slow
+    # restart, codes 8 and 10 are still low at their strobes and the search ends at code 11.
+    image = model.compile_logic(tmp_path)
+    chosen = {}
+    for tau_start in (1e-3, 10e-6):
+        truth = with_values(i_sat=5.5e-6, v_collapse=0.08, swing_min=0.7, tau_start=tau_start, t_delay=0.0)
+        case = model.calibrate(tmp_path, image, truth, "restart", SOURCE, v_start=1.30)
+        assert case.done and case.lowest == fit.CODE_WIDE
+        chosen[tau_start] = case.code
+    assert chosen == {1e-3: 11, 10e-6: fit.CODE_WIDE}
+
+
 # SETTLING
 
 def test_settling_state_reads_the_last_two_steps():
