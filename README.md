@@ -113,7 +113,29 @@ The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` 
 
 ## Model
 
-`rtl/pump_model.sv` is a real-number model of pump, driver, divider and comparator, and `aegboost/fit.py` fits it at each corner. The stage gain alpha and the stage loss I_x are shared by the driver's two segments. Each segment has its own switch resistance R_on, input current at zero frequency I_0 and input current per hertz k_f, which hold below code 8 for the base segment and from code 8 up for the wide one. The fit takes four pump-and-driver runs, two in each segment (code 2 at 0.5 uA and code 6 at 0.9 uA, code 8 at 0.5 uA and code 14 at 0.9 uA), a run from zero at code 11, and the trip deck. Each fit run starts at 1.30 V and goes on in 100 us windows until two window means in a row have each moved less than 0.5 mV from the one before, for at most 40 windows. A fit run still drifting after that fails the bench, and the figure `fit_drift_mv` gives the largest last step. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. Each compared run starts from the model's level or from 1.30 V where the model predicts less. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The equations and fitted values are in `doc/datasheet.md`.
+`rtl/pump_model.sv` is a real-number model of pump, driver, divider and comparator, and `aegboost/fit.py` fits it at each corner. At pump clock f and load I_L the settled output is
+
+```
+V_out = V_in + N (alpha V_in - (I_L + I_x)(R_on + R_eq/2))      R_eq/2 = coth(1/(4 f R_on C)) / (2 f C)
+V_in  = V_source - R_source I_in                                 I_in = I_L + min(N I_L + I_d, I_sat)
+I_d   = I_0 + k_f f tanh(1/(4 f t_edge))                         s = min(1, (I_sat - N I_L) / I_d)
+```
+
+with N = 4, C = 100.8 pF and R_source = 2 kOhm. Where the swing share s is at or below swing_min, the output rests at the collapse level V_c instead.
+
+The stage gain alpha, the stage loss I_x, the edge time constant t_edge and swing_min are shared by the driver's two segments. Each segment has its own switch resistance R_on, input current at zero frequency I_0, input current per hertz k_f, saturation current I_sat and collapse level V_c, which hold below code 8 for the base segment and from code 8 up for the wide one. I_d is the driver's own switching current. Its inner edges take a growing share of the half period at the top codes, so their swing, and with it the charge a cycle, falls by tanh(1/(4 f t_edge)). A segment passes at most I_sat. When the pump's transfers N I_L leave it less than I_d, its phases swing only the share s, and below swing_min the pump's switches no longer turn on and the output collapses. I_sat is infinite, and nothing collapses, at a corner where every fit run lifts.
+
+| parameter | fitted to |
+|---|---|
+| alpha, I_x, R_on of each segment | settled output of the fit runs that lift, code 15 left out, by least squares with I_x at zero or above |
+| I_sat of each segment | mean of I_in - I_L over the segment's collapsed runs |
+| I_0, k_f, t_edge | input current of the runs that lift and do not saturate; t_edge from code 15, zero without it |
+| swing_min | midway between the smallest s of a run that lifts and the largest of one that collapsed |
+| V_c of each segment | mean output of the segment's collapsed runs |
+| start-up delay and time constant | a run from zero at code 11 |
+| comparator trip | the trip deck |
+
+The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, code 6 at 0.9 uA and code 15 at 0.5 uA. A run whose output settles below its input has collapsed. Code 15 stays out of the output fit, so that the compared output at code 15 is a prediction of the output equation. Each fit run starts at 1.30 V and goes on in 100 us windows until two window means in a row have each moved less than 0.5 mV from the one before, for at most 40 windows. A fit run still drifting after that fails the bench, and the figure `fit_drift_mv` gives the largest last step. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. Each compared run starts from the model's level or from 1.30 V where the model predicts less. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The fit's history is in `doc/notes/model-segment-fit.md`.
 
 ## Benches
 
@@ -127,7 +149,7 @@ The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` 
 | pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | 0.5 to 5.6 min a code, most at code 15 and at ss_cold code 14 |
 | code_step | deck | settled output at codes 10 and 11, 1 ms each | about 2 to 3.5 min |
 | phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, 1 ms | about 1 to 1.7 min |
-| model | command (`aegboost/model.py`) | six fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | about 2.3 to 4.6 min, the fit runs included where the model bench made the fit |
+| model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | about 2.3 to 4.6 min, the fit runs included where the model bench made the fit |
 | logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 25 s |
 | flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 2.7 min |
 | pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
