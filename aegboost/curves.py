@@ -12,6 +12,13 @@ LOAD = 1e-6
 CODES = range(16)
 MODEL_FIGURES = {"alpha": 1.0, "r_on_kohm": 1e3, "i_x_na": 1e-9, "i_0_ua": 1e-6, "k_f_pa_per_hz": 1e-12,
                  "v_trip": 1.0, "t_delay_us": 1e-6, "tau_start_us": 1e-6}
+# figures that a bench prints only where the model has them: the wide segment's values, the edge time
+# constant, and saturation and collapse where a fit run collapsed
+OPTIONAL_FIGURES = {"r_on_wide_kohm": ("r_on_wide", 1e3), "i_0_wide_ua": ("i_0_wide", 1e-6),
+                    "k_f_wide_pa_per_hz": ("k_f_wide", 1e-12), "t_edge_ns": ("t_edge", 1e-9),
+                    "i_sat_ua": ("i_sat", 1e-6), "i_sat_wide_ua": ("i_sat_wide", 1e-6),
+                    "v_collapse": ("v_collapse", 1.0), "v_collapse_wide": ("v_collapse_wide", 1.0),
+                    "swing_min": ("swing_min", 1.0)}
 COLUMNS = ["code", "f_hz", "vout_transistor", "vin_transistor", "i_in_transistor", "efficiency_transistor",
            "vout_model", "vin_model", "efficiency_model"]
 SPICEINIT = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
@@ -68,9 +75,10 @@ def model_from(figures, where="command.log"):
     if missing:
         raise CurvesError(f"{where} lacks the model figure(s) {', '.join(missing)}")
     value = {name: figures[name] * scale for name, scale in MODEL_FIGURES.items()}
+    optional = {field: figures[name] * scale for name, (field, scale) in OPTIONAL_FIGURES.items() if name in figures}
     return fit.Model(alpha=value["alpha"], r_on=value["r_on_kohm"], i_x=value["i_x_na"], i_0=value["i_0_ua"],
                      k_f=value["k_f_pa_per_hz"], v_trip=value["v_trip"], t_delay=value["t_delay_us"],
-                     tau_start=value["tau_start_us"])
+                     tau_start=value["tau_start_us"], **optional)
 
 
 # BENCH RUN
@@ -111,10 +119,6 @@ def bench_run(run, corner):
 
 # CURVES
 
-def model_input_current(model, code, load):
-    return (fit.STAGES + 1) * load + model.i_0 + model.k_f * fit.pump_hz(code)
-
-
 def efficiency(vout, load, vin, i_in):
     """Output power over the power into the pump's input node (driver included), in percent."""
     if vin <= 0 or i_in <= 0:
@@ -125,7 +129,7 @@ def efficiency(vout, load, vin, i_in):
 def model_row(model, source, code, load=LOAD):
     vout = fit.settled_output(model, source, code, load)
     vin = fit.input_level(model, source, code, load)
-    return vout, vin, efficiency(vout, load, vin, model_input_current(model, code, load))
+    return vout, vin, efficiency(vout, load, vin, fit.input_current(model, code, load))
 
 
 def check_model(run, model):

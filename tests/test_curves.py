@@ -1,3 +1,4 @@
+import math
 from pathlib import Path
 
 import pytest
@@ -57,6 +58,18 @@ def test_figures_and_model_read(tmp_path):
     assert model.i_x == pytest.approx(60e-9)
     assert model.k_f == pytest.approx(11e-12)
     assert model.tau_start == pytest.approx(350e-6)
+
+
+def test_wide_and_saturation_figures_read(tmp_path):
+    path = tmp_path / "command.log"
+    path.write_text(LOG + "r_on_wide_kohm = 50.7\nt_edge_ns = 109\ni_sat_ua = 3.4\nv_collapse = 0.084\n"
+                          "swing_min = 0.8\n")
+    model = curves.model_from(curves.read_figures(path))
+    assert model.r_on_wide == pytest.approx(50.7e3)
+    assert model.t_edge == pytest.approx(109e-9)
+    assert model.i_sat == pytest.approx(3.4e-6) and model.i_sat_wide == math.inf
+    assert fit.settled_output(model, 0.35, 0, 1e-6) == pytest.approx(0.084)
+    assert model.i_0_wide is None
 
 
 def test_missing_figure_fails(tmp_path):
