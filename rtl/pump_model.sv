@@ -45,7 +45,7 @@ module pump_model (
   bit  i_0_wide_given = 1'b0;
   bit  k_f_wide_given = 1'b0;
 
-  // A segment's current saturates at i_sat only where it is given; each segment's own, never the other's.
+  // A segment saturates only where its own i_sat is given; the wide one never takes the base value.
   real t_edge = 0.0;        // time constant of the driver's inner edges, s; zero for edges that finish
   real i_sat = 0.0;         // largest current through the base segment, A
   real i_sat_wide = 0.0;

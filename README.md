@@ -125,6 +125,8 @@ with N = 4, C = 100.8 pF and R_source = 2 kOhm. Where the swing share s is at or
 
 The stage gain alpha, the stage loss I_x, the edge time constant t_edge and swing_min are shared by the driver's two segments. Each segment has its own switch resistance R_on, input current at zero frequency I_0, input current per hertz k_f, saturation current I_sat and collapse level V_c, which hold below code 8 for the base segment and from code 8 up for the wide one. I_d is the driver's own switching current. Its inner edges take a growing share of the half period at the top codes, so their swing, and with it the charge a cycle, falls by tanh(1/(4 f t_edge)). A segment passes at most I_sat. When the pump's transfers N I_L leave it less than I_d, its phases swing only the share s, and below swing_min the pump's switches no longer turn on and the output collapses. I_sat is infinite, and nothing collapses, at a corner where every fit run lifts.
 
+In time the output approaches its settled value with the pump's own time constant N C_out (R_on + R_eq/2), and from zero with a fitted delay and time constant. A code at which the pump collapses starts it again, so the output falls, and later recovers, with the start-up time constant, as the transistors do after the search's low trials at ss_cold.
+
 | parameter | fitted to |
 |---|---|
 | alpha, I_x, R_on of each segment | settled output of the fit runs that lift, code 15 left out, by least squares with I_x at zero or above |
