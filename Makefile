@@ -55,7 +55,7 @@ tables: deps
 # run, because the stretch row's 0.30 V point would double the time. signoff sim exits non-zero
 # while any row cannot be judged, so the job fails only when the run wrote no figures.
 top: deps rtl extracted
-	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V, 3.3 ms, and the model fitted beside it for code_agreement), about 16 CPU minutes"
+	@echo "make top: bench top at tt with a 0.35 V input (whole circuit, logic searching from 1.30 V until the output has settled, and the model fitted beside it for code_agreement), about 20 CPU minutes with the fit"
 	@out=$(BUILD)/signoff/top; status=0; \
 	signoff sim $(CONFIG) top --corner tt --at vin=0.35 --out $$out || status=$$?; \
 	if ! awk -F, 'NR > 1 && $$3 ~ /^[-+]?[0-9.]+([eE][-+]?[0-9]+)?$$/ { found = 1 } END { exit !found }' \

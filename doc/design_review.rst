@@ -396,18 +396,25 @@ extracted pump, unless a row says otherwise.
        search ends at code 11 with the output still rising by 5.3 mV a window at the
        measurement (top at ss_cold: 1.312 V, 42.8 %).
      - medium
-     - Open (doc/notes/search-trial-collapse.md). A base segment scaled up to three times
-       still collapses at ss_cold codes 4 and 7 and costs ff_hot 0.8 points a step
-       (doc/notes/driver-base-segment-scale.md). The output figures at ss_cold are read
-       before they settle, and are below the settled ones.
-     - row ``top_settled`` (missed at ss_cold, signoff/pending).
+     - A base segment scaled up to three times still collapses at ss_cold codes 4 and 7 and
+       costs ff_hot 0.8 points a step (doc/notes/driver-base-segment-scale.md). Fixed in the
+       logic instead: a search trial senses every 256 reference cycles and ends at its first
+       low decision, so a failing code pulls the output only a little under the trip, and top
+       runs on until its output has settled. At ss_cold the search still ends at code 11, at
+       0.75 ms instead of 1.92 ms, and the output settles at 1.331 V, 43.4 %
+       (doc/notes/search-trial-collapse.md).
+     - row ``top_settled`` (met at every corner); ``logic`` bench, ``sense_current``.
    * - N2
      - The model cannot be fitted at ss_cold, because the base segment's fit runs at 0.9 uA
        collapse; at tt and ff_hot the model is 65 to 97 mV low at code 15, where its input
        current I_0 + k_f f is 14 to 18 % above the transistors'.
      - high
-     - Six fit points instead of four meet model_lowest and model_chosen at tt and ff_hot
-       (doc/notes/model-segment-fit.md). Open at ss_cold and at code 15.
+     - Six fit points instead of four meet model_lowest and model_chosen at tt and ff_hot.
+       The third attempt gives each segment a current ceiling I_sat, above which the pump
+       collapses to a fitted level, an edge term in the driver's current, and fit points at
+       code 8 with 0.9 uA and code 15 with 0.5 uA: the model now fits at ss_cold, and
+       model_lowest and model_highest are met at every corner (doc/notes/model-segment-fit.md).
+       At ss_cold the model chooses no code from a cold start (N8).
      - rows ``function``, ``model_lowest``, ``model_highest``, ``model_chosen`` and the
        calibration rows (signoff/pending).
    * - N3
@@ -416,13 +423,20 @@ extracted pump, unless a row says otherwise.
      - The check code stays 11, the highest code that holds the trip at every corner, so
        every code from 8 to 11 passes at ss_cold and the search's premise holds; the
        ``code_step`` row, which asks for a rise into code 11, is missed there by 15 mV.
-     - row ``code_step`` (signoff/pending).
+     - row ``code_step`` (signoff/pending). Top codes 8 and 9 were measured too: 8 misses
+       at ff_hot by 2.8 mV, 9 at ss_cold by 1.9 mV (doc/notes/code-step-top-code.md).
    * - N4
      - At ss_cold code 15 the driver's phases do not swing: one phase stays high for 85 % of
        the period and the other never rises, so the pump collapses and start-up from zero at
        code 15 fails.
      - high
-     - Open; this is Q1's case. Start-up at tt now meets 0.5 ms (0.450 ms).
+     - Open; this is Q1's case. The wide pull-down is too slow, and each phase's pull-up
+       waits on a header gated by the other phase, so the phases lock
+       (doc/notes/driver-code15-phase-lock.md). Three wide segments with a gate-driven
+       pull-down make the phases swing at code 15 but lose 25 to 36 mV at ss_cold code 8.
+       Ideal 500 Ohm phases fed through the 2 kOhm source leave the pump at 1.04 V there, so
+       start-up at ss_cold code 15 is out of reach with this pump. Start-up at tt meets
+       0.5 ms.
      - rows ``startup`` and the driver rows at ss_cold code 15 (signoff/pending).
    * - N5
      - The planted fault ``driver_header_narrow`` (wide header 25 x 10 um) was judged on
@@ -443,6 +457,27 @@ extracted pump, unless a row says otherwise.
        (doc/notes/bench-first-timepoint.md). The convergence itself was not analysed.
      - every bench that includes the harness fails when a run stops; planted fault
        ``driver_header_narrow``.
+   * - N7
+     - CI took 210.7 CPU minutes against 150. Most of the whole-circuit benches' time points
+       sat at the analog reference clock's edges, which only the logic sees.
+     - high
+     - The reference is a digital oscillator, and the logic's outputs carry a 100 ns delay so
+       that the co-simulation never cuts an analog step back; top at tt takes 8 minutes
+       instead of 19. Top and startup stop once their outputs have settled. Output edges that
+       fall inside a step make the trapezoidal rule overshoot on the clock nodes, so the
+       body-bias rows at ff_hot read 30 to 50 mV high (doc/notes/cosim-digital-clock.md).
+     - README (Benches, CPU time of the clean-clone CI run); rows ``body_bias`` and
+       ``body_bias_startup``.
+   * - N8
+     - From a cold start at ss_cold the pump rises slowly at code 11 (2.1 ms time constant in
+       the model, 0.877 V at 2 ms on transistors), so the check and rechecks fail, and the
+       decision at code 15, where the wide segment saturates, pulls the output down again. In
+       the model no code is chosen within 10 ms.
+     - high
+     - Open. The cause is the start-up row's (N4); a start from 1.30 V calibrates at ss_cold
+       in 0.75 ms.
+     - rows ``calibration_time``, ``calibration_code``, ``model_chosen`` and ``model_start``
+       at ss_cold (signoff/pending).
    * - Q4
      - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
        about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.

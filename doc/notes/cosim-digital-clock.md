@@ -14,4 +14,15 @@ d_cosim runs the logic only on an accepted analog step. When the logic changes a
 
 The d_cosim model takes a 100 ns output delay, longer than the 50 ns maximum step. An output found inside an accepted step is then passed on with the rest of the delay, and no step is ever cut back. Every output of the logic moves by the same 100 ns, so the pump clocks, the sense window and the strobe keep their order and spacing; the comparator's decision is sampled 212 ns after the strobe instead of 311 ns. The top run at tt then printed no error and gave code 0, cal_done at 2.402 ms, 1.47442 V, 66.33 % and 16.36 mV of ripple against 1.4744 V, 66.33 % and 16.4 mV in the CI run of 6c725e9, in 8 minutes instead of 19 (`signoff sim signoff/aegboost.toml top --corner tt --at vin=0.35` on commit 9d7a747's working tree).
 
-The start-up bench moved where it reads peaks. At ff_hot (`signoff sim signoff/aegboost.toml startup --corner ff_hot`, commit db15bca) t_start was 0.0636 ms as before, but the peak forward body bias rose from 0.408 to 0.442 V and the p-well peak from 0.371 to 0.420 V. The first comes from three samples in 350 us where the solver stepped 10 ns across a falling edge of clk_pump and the node undershot to -64 mV (the pull-up's clocked n-well then sees vin plus that undershoot); the second from the first 5 us, where the pump clock now starts half a reference period later against the input's 1 us ramp. The clock edges themselves keep their timing: their offset from the reference grid spreads over 7 ns (1.2 ns standard deviation) against 7 ns (2.0 ns) before. Both peaks stay well under 0.6 V.
+## What it costs in accuracy
+
+The analog clock's tiny steps at every reference edge also resolved the logic's output edges, 1 ns later. Now an output edge can fall inside a 10 ns step, and the trapezoidal rule then overshoots on the 1.8 V clock nodes for a sample or two. The peak metrics catch it:
+
+| run (commit db15bca's tree) | clk_pump lowest | clock nodes highest | peak forward body bias | before (CI of 6c725e9) |
+|---|---|---|---|---|
+| top at ff_hot | -48 mV | 2.112 V (clk_wide_up_n, rail 1.98 V) | 0.500 V | 0.448 V |
+| startup at ff_hot, to 350 us | -64 mV | 2.135 V | 0.442 V | 0.408 V |
+| the same deck, Gear integration | -5.7 mV | 1.984 V | 0.421 V | |
+| the same deck, bridge edges 5 ns | -64 mV | 2.139 V | 0.444 V | |
+
+Top at tt (0.5196 V) and at ss_cold (0.5010 V) kept their peaks. The overshoot is the integration's, not the circuit's: Gear integration removes it and leaves t_start (0.0637 ms), the output at 350 us (1.7252 V against 1.7253 V) and the input current (54.66 against 54.69 uA) where they were, but it needs 44 % more time points and 33 % more CPU time, which CI cannot afford. The benches keep the trapezoidal rule, so the body-bias rows at ff_hot now read 30 to 50 mV high, on the safe side of their 0.6 V limit. In the same start-up run at ff_hot the p-well peak rose from 0.371 to 0.420 V in the first 5 us, where the pump clock now starts half a reference period later against the input's 1 us ramp; the Gear run gives the same 0.421 V there, so that one is the circuit's. The clock edges keep their timing: their offset from the reference grid spreads over 7 ns (1.2 ns standard deviation) against 7 ns (2.0 ns) before.
