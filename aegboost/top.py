@@ -81,8 +81,9 @@ save {' '.join(VECTORS)}
 * TIMING
 * The run goes window by window from {FIRST_END * 1e3:g} ms. It ends at the first window end at which cal_done
 * has been high for {SETTLING_TAUS} output time constants and three windows, and the output's mean has moved
-* less than {SETTLED_STEP * 1e3:g} mV over each of the last two windows; at {STOP * 1e3:g} ms when cal_done is
-* still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
+* less than {SETTLED_STEP * 1e3:g} mV over each of the last two windows; at the first window end at which
+* no_pass is high and cal_done low, because code 11 and code 15 have both failed and there is no code to
+* measure; at {STOP * 1e3:g} ms when cal_done is still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
 * code within {MEASURE_SECONDS * 1e6:g} us, or {MEASURE_SECONDS * 1e6:g} us while the calibration runs.
 let half = {supply / 2}
 let t_end = {FIRST_END}
@@ -93,6 +94,9 @@ tran 50n $&t_cap
 while t_end < t_cap
   let last = length(time) - 1
   if v(cal_done)[last] lt half
+    if v(no_pass)[last] gt half
+      break
+    end
     if t_end ge {STOP}
       break
     end
