@@ -469,10 +469,11 @@ extracted pump, unless a row says otherwise.
      - README (Benches, CPU time of the clean-clone CI run); rows ``body_bias`` and
        ``body_bias_startup``.
    * - N8
-     - From a cold start at ss_cold the pump rises slowly at code 11 (2.1 ms time constant in
-       the model, 0.877 V at 2 ms on transistors), so the check and rechecks fail, and the
-       decision at code 15, where the wide segment saturates, pulls the output down again. In
-       the model no code is chosen within 10 ms.
+     - From a cold start at ss_cold the pump rises slowly at code 11 (pump and driver from
+       zero reach 0.877 V at 2 ms; 2.1 ms time constant in the model). In the model the check
+       and rechecks fail, the decision at code 15, where the wide segment saturates, pulls the
+       output down again, and no code is chosen within 10 ms. The whole circuit was not run
+       through a cold-start calibration.
      - high
      - Open. The cause is the start-up row's (N4); a start from 1.30 V calibrates at ss_cold
        in 0.75 ms.
