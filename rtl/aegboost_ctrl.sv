@@ -31,6 +31,7 @@ module aegboost_ctrl (
   localparam int unsigned STROBE = 30;
   localparam int unsigned SAMPLE = 31;
   localparam int unsigned RECHECKS = 3;   // short code 11 checks after a failed long one
+  localparam int unsigned RECOVERS = 15;  // short code 11 waits after a failed trial
 
   // A search trial also opens a window every INTERVAL cycles of its wait and ends as failed at
   // the first low decision. A failing code at the slow corner pulls vout down by about 1 mV/us,
@@ -41,13 +42,12 @@ module aegboost_ctrl (
   localparam int unsigned INTERIMS = (WAIT_LONG - WINDOW - 16) / INTERVAL;  // all closed before the last window
 
   localparam logic [3:0] CODE_CHECK = 4'd11;
-  localparam logic [3:0] CODE_TOP = 4'd15;
   localparam logic [3:0] CODE_WIDE = 4'd8;  // lowest code that runs the driver's wide segment
 
   typedef enum logic [2:0] {
     CHECK,   // code 11, long wait
     RECHECK, // code 11, short wait
-    TOP,     // code 15, short wait
+    RECOVER, // code 11, short wait, after a failed trial
     SEARCH,  // binary search over 0..11
     DONE,
     MANUAL
@@ -102,10 +102,10 @@ module aegboost_ctrl (
   logic [3:0]  open_phase;
   logic [3:0]  half_count;
   logic [1:0]  rechecks_left;
+  logic [3:0]  recovers_left;
   logic [3:0]  low;
   logic [3:0]  high;
   logic        verdict;
-  logic        top_passed;    // code 15 passed once since the last code 11 pass
   logic        interim;       // the open window is an intermediate one of a search trial
   logic [2:0]  interims;      // intermediate windows opened in this trial
   logic        interim_due;
@@ -113,7 +113,7 @@ module aegboost_ctrl (
   logic [3:0] next_low;
   logic [3:0] next_high;
 
-  assign wait_cycles = (state == RECHECK || state == TOP) ? 11'(WAIT_SHORT) : 11'(WAIT_LONG);
+  assign wait_cycles = (state == RECHECK || state == RECOVER) ? 11'(WAIT_SHORT) : 11'(WAIT_LONG);
   assign next_low = verdict ? low : code + 4'd1;
   assign next_high = verdict ? code : high;
 
@@ -130,11 +130,11 @@ module aegboost_ctrl (
       tick          <= '0;
       slot          <= '0;
       rechecks_left <= '0;
+      recovers_left <= '0;
       code          <= CODE_CHECK;
       low           <= '0;
       high          <= CODE_CHECK;
       verdict       <= 1'b0;
-      top_passed    <= 1'b0;
       interim       <= 1'b0;
       interims      <= '0;
       sense_en_n    <= 1'b1;
@@ -146,7 +146,6 @@ module aegboost_ctrl (
       tick       <= '0;
       slot       <= '0;
       code       <= code_manual_sync;
-      top_passed <= 1'b0;
       interims   <= '0;
       sense_en_n <= 1'b1;
       cmp_clk    <= 1'b0;
@@ -157,7 +156,6 @@ module aegboost_ctrl (
       tick       <= '0;
       slot       <= '0;
       code       <= CODE_CHECK;
-      top_passed <= 1'b0;
       interims   <= '0;
       sense_en_n <= 1'b1;
       cmp_clk    <= 1'b0;
@@ -202,41 +200,52 @@ module aegboost_ctrl (
         interims <= '0;
 
         case (state)
+          // The output may still be rising from a cold start, so code 11 stays on
+          // and is checked again every short wait; no_pass tells that none has passed.
           CHECK, RECHECK:
             if (verdict) begin
-              state      <= SEARCH;
-              low        <= '0;
-              high       <= CODE_CHECK;
-              code       <= CODE_CHECK >> 1;
-              top_passed <= 1'b0;
+              state <= SEARCH;
+              low   <= '0;
+              high  <= CODE_CHECK;
+              code  <= CODE_CHECK >> 1;
             end else if (state == CHECK) begin
               state         <= RECHECK;
               rechecks_left <= 2'(RECHECKS - 1);
             end else if (rechecks_left != '0) begin
               rechecks_left <= rechecks_left - 2'd1;
             end else begin
-              state <= TOP;
-              code  <= CODE_TOP;
+              no_pass <= 1'b1;
             end
 
-          // A first pass at code 15 can mean the input arrived during the code 11
-          // wait, so code 11 is tried again and code 15 is kept only on a second pass.
-          TOP:
-            if (verdict && top_passed) begin
-              state    <= DONE;
-              cal_done <= 1'b1;
-              no_pass  <= 1'b0;
+          // A failed trial leaves the output under the trip, where a passing code with
+          // little margin rises too slowly for the next trial's first window. Code 11
+          // lifts it back over the trip before the search goes on or ends.
+          RECOVER:
+            if (verdict) begin
+              if (low == high) begin
+                state    <= DONE;
+                code     <= low;
+                cal_done <= 1'b1;
+                no_pass  <= 1'b0;
+              end else begin
+                state <= SEARCH;
+                code  <= 4'((5'(low) + 5'(high)) >> 1);
+              end
+            end else if (recovers_left != '0) begin
+              recovers_left <= recovers_left - 4'd1;
             end else begin
-              state      <= CHECK;
-              code       <= CODE_CHECK;
-              top_passed <= verdict;
-              if (!verdict) no_pass <= 1'b1;
+              state <= CHECK;
+              code  <= CODE_CHECK;
             end
 
           SEARCH: begin
             low  <= next_low;
             high <= next_high;
-            if (next_low == next_high) begin
+            if (!verdict) begin
+              state         <= RECOVER;
+              code          <= CODE_CHECK;
+              recovers_left <= 4'(RECOVERS - 1);
+            end else if (next_low == next_high) begin
               state    <= DONE;
               code     <= next_low;
               cal_done <= 1'b1;
