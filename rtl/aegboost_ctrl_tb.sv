@@ -10,12 +10,13 @@ module aegboost_ctrl_tb;
   localparam int     WAIT_SHORT = 256;
   localparam int     INTERVAL = 256;           // between the intermediate windows of a search trial
   localparam int     INTERIMS = 5;             // intermediate windows before a search trial's last one
+  localparam int     RECOVERS = 15;            // failed recovery decisions that restart the calibration
   localparam int     RESTART_SLACK = 4;        // synchronizer and edge detector after rst_n, recal or manual
-  localparam int     CODE_CHECK = 11;          // check, rechecks and top of the search
+  localparam int     CODE_CHECK = 11;          // check, rechecks, recovery and top of the search
   localparam int     CODE_WIDE = 8;            // lowest code that runs the driver's wide segment
   localparam longint CASE_CYCLES = 12_000;     // input applied to cal_done, with margin
   localparam longint IDLE_CYCLES = 2_000;
-  localparam longint NONE_CYCLES = 9_000;      // three rounds of checks at codes 11 and 15
+  localparam longint NONE_CYCLES = 9_000;      // the long check and about 25 short rechecks at code 11
   localparam longint BENCH_CYCLES = 1_000_000;
 
   // REFERENCE CLOCK
@@ -79,19 +80,19 @@ module aegboost_ctrl_tb;
 
   // MODEL CORNERS
   // These sets are chosen to reach each outcome of the search over the four input levels (lowest
-  // passing code low, in the middle, at 11, only code 15 passing, none passing), not fitted to
-  // transistors. Each keeps its strobe levels rising with the code and clear of the trip by 8 mV or more.
+  // passing code low, in the middle, at 11, above 11, none passing), not fitted to transistors.
+  // Each keeps its strobe levels rising with the code and clear of the trip by 8 mV or more.
   localparam int CORNERS = 5;
   string corner_name;
 
   task automatic use_corner(input int index);
     case (index)
-      //                name       alpha r_on   i_x     i_0     k_f      t_delay tau_start v_trip
-      0:       set_model("low",     0.97, 1.5e3, 20e-9,  0.5e-6, 1e-12,   20e-6,  100e-6,   1.070);
-      1:       set_model("middle",  0.95, 2.0e3, 400e-9, 1.0e-6, 1e-12,   50e-6,  200e-6,   1.392);
-      2:       set_model("at_11",   0.92, 2.5e3, 400e-9, 1.5e-6, 1e-12,   100e-6, 150e-6,   1.917);
-      3:       set_model("only_15", 0.90, 1.0e3, 800e-9, 1.5e-6, 0.5e-12, 30e-6,  250e-6,   1.9495);
-      default: set_model("none",    0.85, 3.0e3, 150e-9, 2.0e-6, 1e-12,   50e-6,  200e-6,   1.861);
+      //                name        alpha r_on   i_x     i_0     k_f      t_delay tau_start v_trip
+      0:       set_model("low",      0.97, 1.5e3, 20e-9,  0.5e-6, 1e-12,   20e-6,  100e-6,   1.070);
+      1:       set_model("middle",   0.95, 2.0e3, 400e-9, 1.0e-6, 1e-12,   50e-6,  200e-6,   1.392);
+      2:       set_model("at_11",    0.92, 2.5e3, 400e-9, 1.5e-6, 1e-12,   100e-6, 150e-6,   1.917);
+      3:       set_model("above_11", 0.90, 1.0e3, 800e-9, 1.5e-6, 0.5e-12, 30e-6,  250e-6,   1.9495);
+      default: set_model("none",     0.85, 3.0e3, 150e-9, 2.0e-6, 1e-12,   50e-6,  200e-6,   1.861);
     endcase
   endtask
 
@@ -149,15 +150,15 @@ module aegboost_ctrl_tb;
   endfunction
 
   // OUTCOMES
-  localparam int OUTCOMES = 7;
+  localparam int OUTCOMES = 6;
 
   function automatic int outcome(input int lowest);
     if (lowest <= 4) return 0;
     if (lowest <= 8) return 1;
     if (lowest < CODE_CHECK) return 2;
     if (lowest == CODE_CHECK) return 3;
-    if (lowest < 15) return 4;
-    return lowest - 10;
+    if (lowest < 16) return 4;
+    return 5;
   endfunction
 
   function automatic string outcome_text(input int index);
@@ -167,25 +168,25 @@ module aegboost_ctrl_tb;
       2:       return "high";
       3:       return "at_11";
       4:       return "above_11";
-      5:       return "only_15";
       default: return "none";
     endcase
   endfunction
 
-  // A lowest passing code above the check fails every check, so the logic settles on code 15.
+  // A lowest passing code above the check code fails every check, so the calibration never ends,
+  // as where no code passes (16).
   function automatic int final_code(input int lowest);
-    return (lowest > CODE_CHECK && lowest < 15) ? 15 : lowest;
+    return (lowest > CODE_CHECK) ? 16 : lowest;
   endfunction
 
   // REFERENCE SEARCH
-  typedef enum {IDLE, CHECK, RECHECK, TOP, SEARCH, DONE, MANUAL} step_t;
+  typedef enum {IDLE, CHECK, RECHECK, RECOVER, SEARCH, DONE, MANUAL} step_t;
 
   step_t  step = IDLE;
   int     trial;            // code of the next window, or the final code
   int     low;
   int     high;
   int     rechecks;         // short code 11 checks since the long one
-  bit     top_passed;
+  int     recovers;         // failed code 11 recovery decisions since the failed trial
   bit     expect_no_pass;
   longint since;            // reference edge from which the next wait counts
   int     interims;         // intermediate windows that the current search trial passed
@@ -203,7 +204,7 @@ module aegboost_ctrl_tb;
     step           = CHECK;
     trial          = CODE_CHECK;
     rechecks       = 0;
-    top_passed     = 1'b0;
+    recovers       = 0;
     expect_no_pass = 1'b0;
     since          = cycle;
     interims       = 0;
@@ -222,7 +223,7 @@ module aegboost_ctrl_tb;
     case (s)
       CHECK:   return "check";
       RECHECK: return "recheck";
-      TOP:     return "top";
+      RECOVER: return "recovery";
       SEARCH:  return "search";
       DONE:    return "done";
       MANUAL:  return "manual";
@@ -234,7 +235,7 @@ module aegboost_ctrl_tb;
   // pump half period, which takes up to 15 - code more cycles. A search trial's windows all count
   // from the decision that set its code.
   function automatic int wait_cycles(input step_t s);
-    if (s == RECHECK || s == TOP) return WAIT_SHORT;
+    if (s == RECHECK || s == RECOVER) return WAIT_SHORT;
     if (s == SEARCH && interims < INTERIMS) return INTERVAL * (interims + 1);
     return WAIT_LONG;
   endfunction
@@ -243,24 +244,17 @@ module aegboost_ctrl_tb;
     return s == SEARCH && interims < INTERIMS;
   endfunction
 
-  // The outputs after a decision show the verdict that the logic took, except after a top check
-  // that leaves no_pass high and cal_done low with no earlier code 15 pass to tell it by (-1).
-  function automatic int verdict_taken(input step_t s, input bit no_pass_before);
+  // The outputs after a decision show the verdict that the logic took, since only a fail leaves
+  // code 11 on with cal_done low.
+  function automatic int verdict_taken(input step_t s);
     case (s)
-      CHECK, RECHECK: return (int'(code) != CODE_CHECK && code != 4'd15);
-      SEARCH:         return cal_done ? (int'(code) == trial) : (int'(code) < trial);
-      TOP: begin
-        if (cal_done) return 1;
-        if (no_pass && !no_pass_before) return 0;
-        if (!no_pass) return 1;
-        if (top_passed) return 0;
-        return -1;
-      end
-      default:        return -1;
+      CHECK, RECHECK:  return int'(code) != CODE_CHECK;
+      SEARCH, RECOVER: return cal_done || int'(code) != CODE_CHECK;
+      default:         return -1;
     endcase
   endfunction
 
-  task automatic decide(input bit pass, input real level, input bit no_pass_before);
+  task automatic decide(input bit pass, input real level);
     step_t prior;
     int    taken;
     string model_text;
@@ -272,52 +266,57 @@ module aegboost_ctrl_tb;
     else model_text = "fails";
     model_text = $sformatf("model %s at code %0d (strobe %.4f V, trip %.4f V)", model_text, trial, level,
                            model.v_trip);
-    taken = verdict_taken(prior, no_pass_before);
+    taken = verdict_taken(prior);
     if (taken >= 0)
       check(taken == int'(pass), $sformatf("%s decision took a %s, %s", step_text(prior),
                                            taken ? "pass" : "fail", model_text));
 
     case (step)
+      // Code 11 stays on after the third failed recheck, with no_pass high until cal_done.
       CHECK, RECHECK:
         if (pass) begin
-          step       = SEARCH;
-          low        = 0;
-          high       = CODE_CHECK;
-          trial      = CODE_CHECK / 2;
-          top_passed = 1'b0;
+          step  = SEARCH;
+          low   = 0;
+          high  = CODE_CHECK;
+          trial = CODE_CHECK / 2;
         end else if (step == CHECK) begin
           step     = RECHECK;
           rechecks = 0;
         end else begin
           rechecks++;
-          if (rechecks == 3) begin
-            step  = TOP;
-            trial = 15;
+          if (rechecks >= 3) expect_no_pass = 1'b1;
+        end
+
+      SEARCH:
+        if (!pass) begin
+          low      = trial + 1;
+          step     = RECOVER;
+          trial    = CODE_CHECK;
+          recovers = 0;
+        end else begin
+          high = trial;
+          if (low == high) begin
+            step           = DONE;
+            trial          = low;
+            expect_no_pass = 1'b0;
+          end else begin
+            trial = (low + high) / 2;
           end
         end
 
-      TOP:
-        if (pass && top_passed) begin
-          step           = DONE;
-          expect_no_pass = 1'b0;
-        end else begin
-          step       = CHECK;
-          trial      = CODE_CHECK;
-          top_passed = pass;
-          if (!pass) expect_no_pass = 1'b1;
-        end
-
-      SEARCH: begin
-        if (pass) high = trial;
-        else low = trial + 1;
-        if (low == high) begin
+      // The last failed recovery decision in a row restarts the calibration with the long check.
+      RECOVER:
+        if (pass && low == high) begin
           step           = DONE;
           trial          = low;
           expect_no_pass = 1'b0;
-        end else begin
+        end else if (pass) begin
+          step  = SEARCH;
           trial = (low + high) / 2;
+        end else begin
+          recovers++;
+          if (recovers == RECOVERS) step = CHECK;
         end
-      end
 
       default: ;
     endcase
@@ -339,7 +338,7 @@ module aegboost_ctrl_tb;
   // Between decisions the outputs hold what the last decision set.
   function automatic string held_outputs();
     case (step)
-      CHECK, RECHECK, TOP, SEARCH:
+      CHECK, RECHECK, RECOVER, SEARCH:
         if (int'(code) !== trial || cal_done !== 1'b0 || no_pass !== expect_no_pass)
           return $sformatf("code %0d cal_done %b no_pass %b during the %s wait, expected %0d, 0 and %0b",
                            code, cal_done, no_pass, step_text(step), trial, expect_no_pass);
@@ -402,7 +401,6 @@ module aegboost_ctrl_tb;
   logic   last_sense = 1'b1;
   logic   last_strobe = 1'b0;
   logic   last_pump = 1'b0;
-  logic   last_no_pass = 1'b0;
   logic   last_done = 1'b0;
   logic [3:0] last_code;
   int     windows;
@@ -417,7 +415,7 @@ module aegboost_ctrl_tb;
         strobe_cycle = -1;
         windows++;
         trials = {trials, $sformatf(" %0d", code)};
-        if (!diverged && (step == CHECK || step == RECHECK || step == TOP || step == SEARCH))
+        if (!diverged && (step == CHECK || step == RECHECK || step == RECOVER || step == SEARCH))
           check(cycle - since >= wait_cycles(step)
                 && cycle - since <= wait_cycles(step) + 15 - int'(code) + slack,
                 $sformatf("%s window at code %0d opened %0d cycles after the last decision, expected %0d to %0d",
@@ -455,7 +453,7 @@ module aegboost_ctrl_tb;
             if (stray == "") stray = held_outputs();
           end else begin
             if (interim_window(step)) interim_fails++;
-            decide(model_pass, model_level, last_no_pass);
+            decide(model_pass, model_level);
           end
         end
       end else if (!diverged && !in_window && cycle >= quiet_until && stray == "") begin
@@ -465,12 +463,13 @@ module aegboost_ctrl_tb;
       // The final code is checked whenever cal_done rises, whatever the search did.
       if (last_done === 1'b0 && cal_done === 1'b1) begin
         done_seen = 1'b1;
-        if (expected_code == 16)
-          check(1'b0, $sformatf("cal_done rose at code %0d, though no code passes when settled", code));
+        if (final_code(expected_code) == 16)
+          check(1'b0, $sformatf("cal_done rose at code %0d, though no code up to %0d passes when settled", code,
+                                CODE_CHECK));
         else
-          check(int'(code) === final_code(expected_code),
-                $sformatf("cal_done rose at code %0d, expected %0d from %0d, the lowest whose settled strobe level is above the trip",
-                          code, final_code(expected_code), expected_code));
+          check(int'(code) === expected_code,
+                $sformatf("cal_done rose at code %0d, expected %0d, the lowest whose settled strobe level is above the trip",
+                          code, expected_code));
       end
     end
 
@@ -482,7 +481,6 @@ module aegboost_ctrl_tb;
     last_sense   = sense_en_n;
     last_strobe  = cmp_clk;
     last_pump    = clk_pump;
-    last_no_pass = no_pass;
     last_done    = cal_done;
     last_code    = code;
   end
@@ -524,7 +522,7 @@ module aegboost_ctrl_tb;
     search_log = "";
     stray = "";
     windows = 0;
-    check(strobe_rising(level), $sformatf("corner %s at %.2f V has strobe levels that do not rise with the code",
+    check(strobe_rising(level), $sformatf("corner %s at %.3g V has strobe levels that do not rise with the code",
                                           corner_name, level));
     cycles(2);
 
@@ -545,22 +543,23 @@ module aegboost_ctrl_tb;
     if (done_seen) ending = $sformatf("cal_done at code %0d", code);
     else ending = $sformatf("cal_done low, no_pass %b", no_pass);
     if (diverged) ending = {ending, ", search not followed"};
-    $display("case %s: corner %s at %.2f V, lowest passing code %0d (%s, margin %.1f mV), trials%s, %s",
+    $display("case %s: corner %s at %.3g V, lowest passing code %0d (%s, margin %.1f mV), trials%s, %s",
              case_name, corner_name, level, expected_code, outcome_text(outcome(expected_code)),
              trip_margin(level) * 1e3, trials, ending);
   endtask
 
-  // Runs to cal_done and holds it, or where no code passes, runs three rounds with cal_done low.
+  // Runs to cal_done and holds it, or where no code up to 11 passes, rechecks code 11 with cal_done low.
   task automatic finish_calibration(input longint limit);
     int windows_at_done;
-    if (expected_code == 16) begin
+    if (final_code(expected_code) == 16) begin
       wait_done(NONE_CYCLES);
       check(!done_seen && cal_done === 1'b0 && no_pass === 1'b1,
-            $sformatf("no code passes, but cal_done %b no_pass %b after %0d windows", cal_done, no_pass, windows));
+            $sformatf("no code up to %0d passes, but cal_done %b no_pass %b after %0d windows", CODE_CHECK,
+                      cal_done, no_pass, windows));
     end else begin
       wait_done(limit);
       check(done_seen, $sformatf("cal_done did not rise within %0d cycles, expected code %0d", limit,
-                                 final_code(expected_code)));
+                                 expected_code));
       if (done_seen) begin
         windows_at_done = windows;
         cycles(IDLE_CYCLES);
@@ -589,7 +588,7 @@ module aegboost_ctrl_tb;
 
   initial begin
     logic [3:0] held;
-    bit         first_pass_seen;
+    int         windows_before;
 
     // corners over the input levels
     for (int corner = 0; corner < CORNERS; corner++)
@@ -602,7 +601,7 @@ module aegboost_ctrl_tb;
       end
     case_name = "corners";
     for (int index = 0; index < OUTCOMES; index++)
-      if (outcome_text(index) != "high" && outcome_text(index) != "above_11")
+      if (outcome_text(index) != "high")
         check(reached[index], $sformatf("no corner reaches the outcome %s", outcome_text(index)));
 
     // input after reset
@@ -624,14 +623,15 @@ module aegboost_ctrl_tb;
     end
 
     // search trials, as code/windows: code 5 passes after five high intermediate windows, and
-    // codes 2 and 4 fail at their first
+    // codes 2 and 4 fail at their first (the log leaves out the recovery windows at code 11)
     begin_case("search_trials", 1, 0.35, 0.0, 1'b0, 4'd0);
     finish_calibration(CASE_CYCLES);
     check(search_log == " 5/6p 2/1f 4/1f", $sformatf("search trials%s, expected 5/6p 2/1f 4/1f", search_log));
     end_case(0.35);
 
     // The trip is raised after code 5 has passed two intermediate windows, so its third ends the
-    // trial as failed. The search then goes on above code 5, which it can no longer choose.
+    // trial as failed. The search then recovers at code 11 and goes on above code 5, which it can
+    // no longer choose.
     begin_case("interim_fail", 1, 0.35, 0.0, 1'b0, 4'd0);
     for (int i = 0; i < CASE_CYCLES && !(step == SEARCH && trial == 5 && interims == 2); i++) cycles(1);
     model.v_trip = 2.5;
@@ -641,6 +641,34 @@ module aegboost_ctrl_tb;
     finish_calibration(CASE_CYCLES);
     check(search_log == " 5/3f 8/6p 7/6p 6/6p",
           $sformatf("search trials%s, expected 5/3f 8/6p 7/6p 6/6p", search_log));
+    end_case(0.35);
+
+    // recovery that passes: after the check and two rechecks, codes 5 and 8 fail, and each time code
+    // 11 lifts the output back over the trip at its first recovery window, so the search goes on and
+    // ends with two passing trials
+    begin_case("recovery_pass", 1, 0.335, 0.0, 1'b0, 4'd0);
+    finish_calibration(CASE_CYCLES);
+    check(trials == " 11 11 11 5 11 8 11 10 10 10 10 10 10 9 9 9 9 9 9",
+          $sformatf("window codes%s, expected 11 11 11 5 11 8 11, then 10 and 9 six times each", trials));
+    end_case(0.335);
+
+    // The trip is raised as soon as code 2 has failed, so all 15 recovery decisions at code 11 fail
+    // and the calibration starts again with the long check, from which the trip is restored.
+    begin_case("recovery_restart", 1, 0.35, 0.0, 1'b0, 4'd0);
+    for (int i = 0; i < CASE_CYCLES && step != RECOVER; i++) cycles(1);
+    check(step == RECOVER && low == 3 && high == 5,
+          $sformatf("%s with bounds %0d and %0d, expected a recovery after code 2 failed", step_text(step), low,
+                    high));
+    model.v_trip = 2.5;
+    windows_before = windows;
+    for (int i = 0; i < CASE_CYCLES && step == RECOVER; i++) cycles(1);
+    check(step == CHECK && windows - windows_before == RECOVERS,
+          $sformatf("%s after %0d failed recovery windows, expected a check after %0d", step_text(step),
+                    windows - windows_before, RECOVERS));
+    use_corner(1);
+    finish_calibration(CASE_CYCLES);
+    check(search_log == " 5/6p 2/1f 5/6p 2/1f 4/1f",
+          $sformatf("search trials%s, expected 5/6p 2/1f 5/6p 2/1f 4/1f", search_log));
     end_case(0.35);
 
     // reset in an intermediate window closes it, and the calibration starts again at code 11
@@ -735,28 +763,6 @@ module aegboost_ctrl_tb;
     done_seen = 1'b0;
     finish_calibration(CASE_CYCLES);
     end_case(0.30);
-
-    // Code 15 passes, then fails once with the trip raised: the logic must go back to code 11 with
-    // no_pass set, and keep code 15 only after two later passes in a row.
-    begin_case("top_pass_fail", 3, 0.45, 0.0, 1'b0, 4'd0);
-    first_pass_seen = 1'b0;
-    for (int i = 0; i < CASE_CYCLES && !(step == TOP && top_passed); i++) begin
-      cycles(1);
-      if (step == CHECK && top_passed && !first_pass_seen) begin
-        first_pass_seen = 1'b1;
-        check(int'(code) === CODE_CHECK && cal_done === 1'b0,
-              $sformatf("after a first code 15 pass: code %0d cal_done %b", code, cal_done));
-      end
-    end
-    check(step == TOP && top_passed, "no second code 15 check after a first pass");
-    model.v_trip = 2.5;
-    for (int i = 0; i < CASE_CYCLES && step == TOP; i++) cycles(1);
-    check(int'(code) === CODE_CHECK && cal_done === 1'b0 && no_pass === 1'b1,
-          $sformatf("after a code 15 pass and a fail: code %0d cal_done %b no_pass %b, expected %0d, 0 and 1",
-                    code, cal_done, no_pass, CODE_CHECK));
-    use_corner(3);
-    finish_calibration(2 * CASE_CYCLES);
-    end_case(0.45);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

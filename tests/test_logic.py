@@ -2,14 +2,14 @@ import pytest
 
 from aegboost.logic import LogicError, parse
 
-GOOD = """case low_30: corner low at 0.30 V, lowest passing code 4 (low, margin 11.0 mV), trials 11 5 2 4 3, cal_done at code 4
+GOOD = """case low_30: corner low at 0.3 V, lowest passing code 4 (low, margin 11.0 mV), trials 11 5 2 11 4 3 11, cal_done at code 4
 failures = 0
 checks = 2757
 rtl/aegboost_ctrl_tb.sv:636: $finish called at 135581875 (1ns)
 """
 
 FAILED = """FAIL low_30: cal_done did not rise within 12000 cycles, expected code 4
-case low_30: corner low at 0.30 V, lowest passing code 4 (low, margin 11.0 mV), trials 11 5 2 3 4 3, cal_done low
+case low_30: corner low at 0.3 V, lowest passing code 4 (low, margin 11.0 mV), trials 11 5 2 11 3 11 4 3 11 3, cal_done low
 FAIL recal_done: after recal: cal_done 1 code 11, expected 0 and 11
 failures = 2
 checks = 2696

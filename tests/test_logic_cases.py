@@ -15,7 +15,7 @@ CASES = [
     "all_pass",
     "lowest_11",
     "none_pass",
-    "only_15",
+    "only_above_11",
     "late_400us",
     "late_2500us",
     "manual",

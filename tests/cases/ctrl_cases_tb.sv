@@ -73,7 +73,9 @@ module ctrl_cases_tb;
   bit      pair_broken;     // clk_pump_n not the complement of clk_pump
   bit      watch_unknown = 1'b0;
   bit      no_pass_seen;
+  longint  no_pass_rise;    // cycle at which no_pass first rose, -1 before
   bit      no_pass_fell;
+  bit      no_pass_dropped; // no_pass fell with cal_done low
   bit      done_seen;
   bit      strobe_seen;
   int      wide_held;       // cycles with the up pair low and the down pair high
@@ -104,7 +106,9 @@ module ctrl_cases_tb;
     unknown = 1'b0;
     pair_broken = 1'b0;
     no_pass_seen = 1'b0;
+    no_pass_rise = -1;
     no_pass_fell = 1'b0;
+    no_pass_dropped = 1'b0;
     done_seen = 1'b0;
     strobe_seen = 1'b0;
     wide_held = 0;
@@ -149,8 +153,10 @@ module ctrl_cases_tb;
       code_seen.push_back(int'(code));
     end
 
+    if (no_pass && !no_pass_seen) no_pass_rise = cycle;
     if (no_pass) no_pass_seen = 1'b1;
     if (last_no_pass && !no_pass) no_pass_fell = 1'b1;
+    if (last_no_pass && !no_pass && !cal_done) no_pass_dropped = 1'b1;
     if (cal_done && !last_done && !done_seen) begin
       done_seen = 1'b1;
       done_time = $realtime;
@@ -278,6 +284,37 @@ module ctrl_cases_tb;
     return length >= wait_cycles && length <= wait_cycles + 15 - trial;
   endfunction
 
+  // Checks a calibration in which code 11 never passes: code 11 stays on and is checked after the
+  // long wait, then after every short wait, and no_pass rises with the third failed recheck.
+  function automatic string check_no_pass();
+    string  why = "";
+    longint wait_length;
+    if (done_seen) why = {why, " cal_done rose;"};
+    if (!no_pass) why = {why, " no_pass low at the end;"};
+    if (no_pass_fell) why = {why, " no_pass fell while rechecking;"};
+    if (code_seen.size() != 0) why = {why, " codes", code_text(), ";"};
+    foreach (window_code[i])
+      if (window_code[i] != 11) begin
+        why = {why, " trial codes", trial_text(), ";"};
+        break;
+      end
+    if (window_open.size() < 5) return {why, $sformatf(" only %0d windows;", window_open.size())};
+    // The wait counts from the release of the two-stage reset synchronizer.
+    if (!wait_fits(window_open[0] - release_cycle - 2, 11, 1500))
+      why = {why, $sformatf(" check %0d cycles after reset;", window_open[0] - release_cycle)};
+    for (int i = 1; i < window_open.size() && i <= window_close.size(); i++) begin
+      wait_length = window_open[i] - window_close[i - 1];
+      if (!wait_fits(wait_length, 11, 256)) begin
+        why = {why, $sformatf(" recheck %0d after %0d cycles;", i, wait_length)};
+        break;
+      end
+    end
+    if (no_pass_rise != window_close[3])
+      why = {why, $sformatf(" no_pass rose at cycle %0d, the third recheck closed at %0d;",
+                            no_pass_rise - release_cycle, window_close[3] - release_cycle)};
+    return why;
+  endfunction
+
   // Every strobe in the last reference cycle of a pump half period.
   function automatic string check_strobe_phase();
     string why = "";
@@ -298,7 +335,6 @@ module ctrl_cases_tb;
   initial begin
     string why;
     int    windows;
-    bit    outside;
     longint wait_length;
     int    pump_codes[$];
     int    wide_count;
@@ -320,10 +356,10 @@ module ctrl_cases_tb;
     if (pair_broken) why = {why, " clk_pump_n is not the complement of clk_pump;"};
     report("reset_defined", why);
 
-    // typical: lowest passing code 4
+    // typical: lowest passing code 4, with a recovery at code 11 after each failed trial
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
+    why = check_finish(4, {" 11", PASSING_5, " 2 11", PASSING_4, " 3 11"});
     windows = window_open.size();
     run_cycles(2000);
     why = {why, check_idle(windows)};
@@ -335,51 +371,28 @@ module ctrl_cases_tb;
     why = check_finish(0, {" 11", PASSING_5, " 2 2 2 2 2 2 1 1 1 1 1 1 0 0 0 0 0 0"});
     report("all_pass", why);
 
-    // lowest passing code 11
+    // lowest passing code 11: three failed trials, each followed by a recovery at code 11
     begin_case(11, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(11, " 11 5 8 10");
+    why = check_finish(11, " 11 5 11 8 11 10 11");
     report("lowest_11", why);
 
-    // no code passes: retries at code 11 with no_pass high
+    // no code passes: code 11 rechecked with no_pass high
     begin_case(16, 0.0, 1'b0, 4'd0);
     run_cycles(32_000);
     why = "";
     if (!no_pass) why = {why, " no_pass low at 10 ms;"};
-    if (done_seen) why = {why, " cal_done rose;"};
-    if (no_pass_fell) why = {why, " no_pass fell while retrying;"};
     windows = window_open.size();
     run_cycles(4800);
-    if (window_open.size() < windows + 2) why = {why, " no retry after 10 ms;"};
-    outside = 1'b0;
-    foreach (code_seen[i]) if (code_seen[i] != 11 && code_seen[i] != 15) outside = 1'b1;
-    if (outside) why = {why, " codes", code_text(), ";"};
-    // three short rechecks of code 11 after each long check, then code 15
-    for (int i = 0; i < window_code.size(); i++)
-      if (window_code[i] != ((i % 5 == 4) ? 15 : 11)) begin
-        why = {why, " trial codes", trial_text(), ";"};
-        break;
-      end
-    for (int i = 1; i < window_open.size() && i <= window_close.size(); i++) begin
-      wait_length = window_open[i] - window_close[i - 1];
-      if (!wait_fits(wait_length, window_code[i], (i % 5 == 0) ? 1500 : 256)) begin
-        why = {why, $sformatf(" code %0d wait %0d cycles;", window_code[i], wait_length)};
-        break;
-      end
-    end
-    // back at code 11 once the next code 15 decision ends
-    for (int i = 0; i < 2000 && !(code == 4'd15 && !sense_en_n); i++) @(negedge clk_ref);
-    for (int i = 0; i < 100 && !sense_en_n; i++) @(negedge clk_ref);
-    run_cycles(1);
-    if (code != 4'd11) why = {why, $sformatf(" code %0d after a failed code 15 decision;", code)};
-    if (!no_pass || cal_done) why = {why, " no_pass or cal_done wrong at the end;"};
+    if (window_open.size() < windows + 2) why = {why, " no recheck after 10 ms;"};
+    why = {why, check_no_pass()};
     report("none_pass", why);
 
-    // only code 15 passes
-    begin_case(15, 0.0, 1'b0, 4'd0);
-    wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(15, " 11 11 11 11 15 11 11 11 11 15");
-    report("only_15", why);
+    // only codes above 11 pass, which the logic never tries, so it ends as where none passes
+    begin_case(12, 0.0, 1'b0, 4'd0);
+    run_cycles(LIMIT_CYCLES + 100);
+    why = check_no_pass();
+    report("only_above_11", why);
 
     // input 400 us after reset, lowest 4
     begin_case(4, 400_000.0, 1'b0, 4'd0);
@@ -387,10 +400,12 @@ module ctrl_cases_tb;
     why = check_late();
     report("late_400us", why);
 
-    // input 2.5 ms after reset, lowest 4
+    // input 2.5 ms after reset, lowest 4: no_pass is high from the third recheck to cal_done
     begin_case(4, 2_500_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 8100);
     why = check_late();
+    if (!no_pass_seen) why = {why, " no_pass never rose before the input;"};
+    if (no_pass_dropped) why = {why, " no_pass fell before cal_done;"};
     report("late_2500us", why);
 
     // manual mode holds code_manual and never senses
@@ -414,7 +429,7 @@ module ctrl_cases_tb;
     // recal restarts a calibration
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
+    why = check_finish(4, {" 11", PASSING_5, " 2 11", PASSING_4, " 3 11"});
     run_cycles(500);
     lowest = 9;
     windows = window_open.size();
@@ -455,9 +470,9 @@ module ctrl_cases_tb;
     end
     report("window", why);
 
-    // strobe against the pump clock, over the codes of four searches
+    // strobe against the pump clock, over five searches that open windows at every code from 0 to 11
     why = "";
-    pump_codes = '{4, 0, 11, 15};
+    pump_codes = '{4, 0, 11, 7, 9};
     foreach (pump_codes[k]) begin
       begin_case(pump_codes[k], 0.0, 1'b0, 4'd0);
       wait_done(LIMIT_CYCLES + 100);
@@ -467,10 +482,11 @@ module ctrl_cases_tb;
     report("strobe_phase", why);
 
     // search trial windows: code 5 passes through its intermediate windows every INTERVAL cycles
-    // and its last after the long wait, code 2 ends as failed at its first
+    // and its last after the long wait, code 2 ends as failed at its first, and code 11 recovers
+    // after the short wait before code 4
     begin_case(4, 0.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, {" 11", PASSING_5, " 2", PASSING_4, " 3"});
+    why = check_finish(4, {" 11", PASSING_5, " 2 11", PASSING_4, " 3 11"});
     if (why == "") begin
       for (int k = 1; k <= INTERIMS + 1; k++) begin
         wait_length = window_open[k] - window_close[0];
@@ -480,19 +496,24 @@ module ctrl_cases_tb;
       if (!wait_fits(window_open[INTERIMS + 2] - window_close[INTERIMS + 1], 2, INTERVAL))
         why = {why, $sformatf(" window of code 2 opened %0d cycles into the trial;",
                               window_open[INTERIMS + 2] - window_close[INTERIMS + 1])};
+      if (!wait_fits(window_open[INTERIMS + 3] - window_close[INTERIMS + 2], 11, 256))
+        why = {why, $sformatf(" recovery window opened %0d cycles after code 2 failed;",
+                              window_open[INTERIMS + 3] - window_close[INTERIMS + 2])};
       // The code changes with the close of the deciding window only.
       if (code_seen[0] != 5 || code_change[0] != window_close[0] || code_seen[1] != 2
-          || code_change[1] != window_close[INTERIMS + 1] || code_seen[2] != 4
-          || code_change[2] != window_close[INTERIMS + 2])
-        why = {why, " codes", code_text(), $sformatf(" changed at cycles %0d, %0d and %0d;", code_change[0],
-                                                      code_change[1], code_change[2])};
+          || code_change[1] != window_close[INTERIMS + 1] || code_seen[2] != 11
+          || code_change[2] != window_close[INTERIMS + 2] || code_seen[3] != 4
+          || code_change[3] != window_close[INTERIMS + 3])
+        why = {why, " codes", code_text(), $sformatf(" changed at cycles %0d, %0d, %0d and %0d;",
+                                                      code_change[0], code_change[1], code_change[2],
+                                                      code_change[3])};
     end
     report("interim_windows", why);
 
     // slow start: code 11 fails its first check and passes the first recheck
     begin_case(4, 360_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, {" 11 11", PASSING_5, " 2", PASSING_4, " 3"});
+    why = check_finish(4, {" 11 11", PASSING_5, " 2 11", PASSING_4, " 3 11"});
     if (window_open.size() > 1 && !wait_fits(window_open[1] - window_close[0], 11, 256))
       why = {why, $sformatf(" recheck after %0d cycles;", window_open[1] - window_close[0])};
     if (no_pass_seen) why = {why, " no_pass rose;"};
@@ -501,7 +522,7 @@ module ctrl_cases_tb;
     // slow start: code 11 first passes 700 us after reset, at the last recheck
     begin_case(4, 550_000.0, 1'b0, 4'd0);
     wait_done(LIMIT_CYCLES + 100);
-    why = check_finish(4, {" 11 11 11 11", PASSING_5, " 2", PASSING_4, " 3"});
+    why = check_finish(4, {" 11 11 11 11", PASSING_5, " 2 11", PASSING_4, " 3 11"});
     if (no_pass_seen) why = {why, " no_pass rose;"};
     report("slow_start_700us", why);
 
