@@ -31,7 +31,9 @@ module aegboost_ctrl (
   localparam int unsigned STROBE = 30;
   localparam int unsigned SAMPLE = 31;
   localparam int unsigned RECHECKS = 3;   // short code 11 checks after a failed long one
-  localparam int unsigned RECOVERS = 15;  // short code 11 waits after a failed trial
+  // short code 11 waits after a failed trial; at ss_cold code 11 takes the output from 1.19 V back
+  // over the trip in 13 of them, because it settles only about 30 mV above the trip there
+  localparam int unsigned RECOVERS = 31;
 
   // A search trial also opens a window every INTERVAL cycles of its wait and ends as failed at
   // the first low decision. A failing code at the slow corner pulls vout down by about 1 mV/us,
@@ -102,7 +104,7 @@ module aegboost_ctrl (
   logic [3:0]  open_phase;
   logic [3:0]  half_count;
   logic [1:0]  rechecks_left;
-  logic [3:0]  recovers_left;
+  logic [4:0]  recovers_left;
   logic [3:0]  low;
   logic [3:0]  high;
   logic        verdict;
@@ -232,7 +234,7 @@ module aegboost_ctrl (
                 code  <= 4'((5'(low) + 5'(high)) >> 1);
               end
             end else if (recovers_left != '0) begin
-              recovers_left <= recovers_left - 4'd1;
+              recovers_left <= recovers_left - 5'd1;
             end else begin
               state <= CHECK;
               code  <= CODE_CHECK;
@@ -244,7 +246,7 @@ module aegboost_ctrl (
             if (!verdict) begin
               state         <= RECOVER;
               code          <= CODE_CHECK;
-              recovers_left <= 4'(RECOVERS - 1);
+              recovers_left <= 5'(RECOVERS - 1);
             end else if (next_low == next_high) begin
               state    <= DONE;
               code     <= next_low;

@@ -10,7 +10,7 @@ module aegboost_ctrl_tb;
   localparam int     WAIT_SHORT = 256;
   localparam int     INTERVAL = 256;           // between the intermediate windows of a search trial
   localparam int     INTERIMS = 5;             // intermediate windows before a search trial's last one
-  localparam int     RECOVERS = 15;            // failed recovery decisions that restart the calibration
+  localparam int     RECOVERS = 31;            // failed recovery decisions that restart the calibration
   localparam int     RESTART_SLACK = 4;        // synchronizer and edge detector after rst_n, recal or manual
   localparam int     CODE_CHECK = 11;          // check, rechecks, recovery and top of the search
   localparam int     CODE_WIDE = 8;            // lowest code that runs the driver's wide segment
@@ -652,7 +652,7 @@ module aegboost_ctrl_tb;
           $sformatf("window codes%s, expected 11 11 11 5 11 8 11, then 10 and 9 six times each", trials));
     end_case(0.335);
 
-    // The trip is raised as soon as code 2 has failed, so all 15 recovery decisions at code 11 fail
+    // The trip is raised as soon as code 2 has failed, so all 31 recovery decisions at code 11 fail
     // and the calibration starts again with the long check, from which the trip is restored.
     begin_case("recovery_restart", 1, 0.35, 0.0, 1'b0, 4'd0);
     for (int i = 0; i < CASE_CYCLES && step != RECOVER; i++) cycles(1);
