@@ -87,8 +87,13 @@ def peaks(data, start=None, stop=None):
 
 
 def time_below(data, volts):
-    """Seconds that v(vout) spends below volts over the whole record."""
+    """Seconds that v(vout) spends below volts over the whole record, None when it never gets above.
+
+    The start-up bench ends a run whose output has settled, so the length of a record that never
+    crosses says nothing about the start-up time."""
     time, vout = data["time"], data["v(vout)"]
+    if not np.any(vout > volts):
+        return None
     below = (vout[:-1] < volts) & (vout[1:] < volts)
     return float(np.sum(np.diff(time)[below]))
 
@@ -107,7 +112,12 @@ def main():
     except measure.MeasureError as error:
         raise SystemExit(f"body_bias: {error}")
     if args.time_below is not None:
-        print(f"t_start = {time_below(data, args.time_below) * 1e3:.6g}")
+        below = time_below(data, args.time_below)
+        if below is None:
+            print(f"# t_start: v(vout) never rose above {args.time_below:g} V in the "
+                  f"{data['time'][-1] * 1e3:.3f} ms record, so there is no start-up time")
+        else:
+            print(f"t_start = {below * 1e3:.6g}")
     print(f"body_bias_peak = {body:.6g}")
     print(f"pwell_above_dnw = {well:.6g}")
 

@@ -47,7 +47,9 @@ OUTPUT_POINTS = ((2, 0.5e-6), (2, 0.9e-6), (6, 0.9e-6), (8, 0.5e-6), (8, 0.9e-6)
 EDGE_POINT = (15, 0.5e-6)
 FIT_POINTS = OUTPUT_POINTS + (EDGE_POINT,)
 START_CODE = 11               # the logic's check code
-START_STOP = 2e-3             # longest run from zero
+# At ss_cold the output from zero crosses the trip at code 11 only after about 4.4 ms
+# (doc/notes/cold-start-slow-corner.md), and a run stops once it is 5 mV over the trip.
+START_STOP = 5e-3             # longest run from zero
 R_ON_RANGE = (10.0, 1e6)      # search range of the switch resistance, ohm
 T_EDGE_RANGE = (1e-9, 1e-6)   # search range of the edge time constant, s
 TIME_STEP = "20n"

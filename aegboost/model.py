@@ -119,7 +119,7 @@ def main():
     # FIT
     model, points, output_rms, input_rms = fit.fit_corner(folder, source)
     v_settled = fit.settled_output(model, source, fit.START_CODE, LOAD)
-    v_stop = model.v_trip + 0.02 if v_settled > model.v_trip + 0.02 else 10.0
+    v_stop = model.v_trip + 0.005 if v_settled > model.v_trip + 0.005 else 10.0
     time, vout = fit.start_run(folder, LOAD, v_stop)
     start = fit.fit_start(time, vout, v_settled, model.v_trip)
     if start is None:

@@ -76,14 +76,18 @@ xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n clk_wide_up clk_wide_up_
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* The logic's XSPICE devices would make ngspice lower trtol from 7 to 1 for the whole circuit.
+* xtrtol keeps the default of the analog benches, which also removes the trapezoidal overshoot on
+* the clock nodes (doc/notes/cosim-digital-clock.md).
+set xtrtol=7
 save {' '.join(VECTORS)}
 
 * TIMING
 * The run goes window by window from {FIRST_END * 1e3:g} ms. It ends at the first window end at which cal_done
 * has been high for {SETTLING_TAUS} output time constants and three windows, and the output's mean has moved
 * less than {SETTLED_STEP * 1e3:g} mV over each of the last two windows; at the first window end at which
-* no_pass is high and cal_done low, because code 11 and code 15 have both failed and there is no code to
-* measure; at {STOP * 1e3:g} ms when cal_done is still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
+* no_pass is high and cal_done low, because from a start at 1.30 V code 11 has then failed its check and three
+* rechecks, so no code of the search holds the output and there is no code to measure; at {STOP * 1e3:g} ms when cal_done is still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
 * code within {MEASURE_SECONDS * 1e6:g} us, or {MEASURE_SECONDS * 1e6:g} us while the calibration runs.
 let half = {supply / 2}
 let t_end = {FIRST_END}

@@ -28,7 +28,7 @@ foreach run_code 10 11
   let mean_last = -99
   let mean_before = -99
   stop when time > $&window_end
-  tran 8n 1e-3
+  tran 16n 1e-3
   while window_index <= 20
     let window_from = window_end - 50e-6
     let meas_mean = -99

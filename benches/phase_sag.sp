@@ -37,7 +37,7 @@ let reference_before = -99
 let steps = vector(4)
 let steps = steps + 1
 stop when time > $&window_end
-tran 12.5n 1e-3
+tran 25n 1e-3
 while window_index <= 20
   let window_from = window_end - 50e-6
   let meas_vout = -99

@@ -26,7 +26,7 @@ if 10*period > window
   let window = 10*period
 end
 let windows_max = floor(t_limit/window + 1e-3)
-let time_step = period/400
+let time_step = period/200
 let window_index = 1
 let window_end = window
 let step_last = 1
@@ -86,6 +86,22 @@ meas tran harvester_avg avg i(vharvester) from=$&t_start to=$&t_stop > measures.
 meas tran transfer_avg avg v(probe_transfer) from=$&t_start to=$&t_stop > measures.log
 meas tran vin_avg avg v(vin) from=$&t_start to=$&t_stop > measures.log
 
+* OVERLAP
+* The peak of min(phi1, phi2) sits where the two edges cross, and a time point seldom falls
+* there. Each phase is interpolated linearly over the step in which they cross, the level there is
+* read, and the higher of that and the sampled peak is kept. Phases that never cross give zero.
+let last = length(time) - 1
+let difference = v(phi1) - v(phi2)
+let difference_before = difference[0,last-1]
+let difference_after = difference[1,last]
+let phase_before = v(phi1)[0,last-1]
+let phase_after = v(phi1)[1,last]
+let time_after = time[1,last]
+let straddles = (difference_before*difference_after lt 0)*(time_after gt t_start)*(time_after le t_stop)
+let denominator = difference_before - difference_after + 1 - straddles
+let crossing_level = phase_before + (phase_after - phase_before)*difference_before/denominator
+let crossing_peak = vecmax(straddles*crossing_level/v(vin)[1,last])
+
 * LEVELS
 * Each phase is sampled at the end of its high and of its low half, just before the clock edge
 * reaches the driver, where the pump's transfer has settled as far as it will.
@@ -140,12 +156,17 @@ let low1 = ((phase1_first)+(phase1_second)-abs((phase1_first)-(phase1_second)))/
 let low2 = ((phase2_first)+(phase2_second)-abs((phase2_first)-(phase2_second)))/2
 let low_level = 1000*((low1)+(low2)+abs((low1)-(low2)))/2
 let overlap = 100*both_peak
+if crossing_peak > both_peak
+  let overlap = 100*crossing_peak
+end
 let driver_current = 1e6*supply_avg
 let transfer_current = 1e6*transfer_avg
 let driver_excess = driver_current - transfer_current
 let input_current = -1e6*harvester_avg
 let efficiency = 100*vout_avg*1e-6/(vin_avg*(-harvester_avg))
-print vout_mean drift windows duty_low duty_high high_drop low_level overlap
+let overlap_sampled = 100*both_peak
+let overlap_crossing = 100*crossing_peak
+print vout_mean drift windows duty_low duty_high high_drop low_level overlap overlap_sampled overlap_crossing
 print driver_current transfer_current driver_excess input_current efficiency
 
 .endc

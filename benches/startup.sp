@@ -12,19 +12,24 @@ xdut vin vin_driver vout vref vdd 0 clk_pump clk_pump_n clk_wide_up clk_wide_up_
 * RECORD
 * The pump and driver nodes go to body.txt, where the bench's post script finds the peak
 * forward body bias of every DTMOS device, and t_start, the time the output spends below 1.20 V:
-* the rise time when it crosses once, and the whole run when it never gets there, so a stalled
-* pump still prints a failing number.
+* the rise time when it crosses once. A pump that never gets there prints no t_start, which fails
+* the row.
 .save v(clk_pump) v(clk_pump_n) v(clk_wide_down) v(clk_wide_down_n) v(clk_wide_up) v(clk_wide_up_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xb1.gate_down) v(xdut.xdrv.xb1.gate_up) v(xdut.xdrv.xb1.header) v(xdut.xdrv.xb1.header_well) v(xdut.xdrv.xb1.xnf.body) v(xdut.xdrv.xb2.gate_down) v(xdut.xdrv.xb2.gate_up) v(xdut.xdrv.xb2.header) v(xdut.xdrv.xb2.header_well) v(xdut.xdrv.xb2.xnf.body) v(xdut.xdrv.xw1.gate_down) v(xdut.xdrv.xw1.gate_up) v(xdut.xdrv.xw1.header) v(xdut.xdrv.xw1.header_well) v(xdut.xdrv.xw1.xnf.body) v(xdut.xdrv.xw2.gate_down) v(xdut.xdrv.xw2.gate_up) v(xdut.xdrv.xw2.header) v(xdut.xdrv.xw2.header_well) v(xdut.xdrv.xw2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1_a) v(xdut.xpump.xs1_b) v(xdut.xpump.xs2_a) v(xdut.xpump.xs2_b) v(xdut.xpump.xs3_a) v(xdut.xpump.xs3_b) v(xdut.xpump.xs4_a) v(xdut.xpump.xs4_b)
 .save v(probe_current) v(probe_driver)
 .control
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* The logic's XSPICE devices would make ngspice lower trtol from 7 to 1 for the whole circuit.
+* xtrtol keeps the default of the analog benches, which also removes the trapezoidal overshoot on
+* the clock nodes (doc/notes/cosim-digital-clock.md).
+set xtrtol=7
 
 * TIMING
 * The run goes on in 50 us windows up to 550 us. It stops earlier, from the fourth window on, once
-* the output has been above 1.20 V and its window mean has moved less than 0.5 mV over each of the
-* last two windows, so the record holds the whole rise and the settled output at code 15.
+* the output's window mean has moved less than 0.5 mV over each of the last two windows, so the
+* record holds the whole rise and the settled output at code 15. An output that settles under
+* 1.20 V will not cross it later, so such a run ends there too and prints no t_start.
 let window = 50e-6
 let windows_max = 11
 let window_index = 1
@@ -46,11 +51,9 @@ while window_index <= windows_max
   let step_last = meas_mean - mean_last
   let mean_last = meas_mean
   if window_index >= 4
-    if vecmax(v(vout)) gt 1.2
-      if abs(step_last) lt 0.5e-3
-        if abs(step_before) lt 0.5e-3
-          break
-        end
+    if abs(step_last) lt 0.5e-3
+      if abs(step_before) lt 0.5e-3
+        break
       end
     end
   end

@@ -45,6 +45,10 @@ binput_power probe_power 0 v=v(vin)*v(probe_current)
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+* The logic's XSPICE devices would make ngspice lower trtol from 7 to 1 for the whole circuit.
+* xtrtol keeps the default of the analog benches, which also removes the trapezoidal overshoot on
+* the clock nodes (doc/notes/cosim-digital-clock.md).
+set xtrtol=7
 tran 50n 500u
 wrdata body.txt v(clk_pump) v(clk_pump_n) v(clk_wide_down) v(clk_wide_down_n) v(clk_wide_up) v(clk_wide_up_n) v(vin) v(vout) v(xdut.phi1) v(xdut.phi2) v(xdut.xdrv.xb1.gate_down) v(xdut.xdrv.xb1.gate_up) v(xdut.xdrv.xb1.header) v(xdut.xdrv.xb1.header_well) v(xdut.xdrv.xb1.xnf.body) v(xdut.xdrv.xb2.gate_down) v(xdut.xdrv.xb2.gate_up) v(xdut.xdrv.xb2.header) v(xdut.xdrv.xb2.header_well) v(xdut.xdrv.xb2.xnf.body) v(xdut.xdrv.xw1.gate_down) v(xdut.xdrv.xw1.gate_up) v(xdut.xdrv.xw1.header) v(xdut.xdrv.xw1.header_well) v(xdut.xdrv.xw1.xnf.body) v(xdut.xdrv.xw2.gate_down) v(xdut.xdrv.xw2.gate_up) v(xdut.xdrv.xw2.header) v(xdut.xdrv.xw2.header_well) v(xdut.xdrv.xw2.xnf.body) v(xdut.xpump.n1) v(xdut.xpump.n2) v(xdut.xpump.n3) v(xdut.xpump.xs1_a) v(xdut.xpump.xs1_b) v(xdut.xpump.xs2_a) v(xdut.xpump.xs2_b) v(xdut.xpump.xs3_a) v(xdut.xpump.xs3_b) v(xdut.xpump.xs4_a) v(xdut.xpump.xs4_b)
 * ngspice in batch mode would run the analysis again after the block

@@ -117,6 +117,12 @@ def test_time_below_a_rising_output():
     assert body_bias.time_below({"time": time, "v(vout)": vout}, 1.2) == pytest.approx(40e-6)
 
 
-def test_time_below_a_stalled_output_is_the_whole_record():
+def test_time_below_a_stalled_output_has_no_time():
     time = np.linspace(0.0, 100e-6, 101)
-    assert body_bias.time_below({"time": time, "v(vout)": 0.8 + 0 * time}, 1.2) == pytest.approx(100e-6)
+    assert body_bias.time_below({"time": time, "v(vout)": 0.8 + 0 * time}, 1.2) is None
+
+
+def test_time_below_counts_a_dip_after_the_rise():
+    time = np.linspace(0.0, 100e-6, 101)
+    vout = np.where(time < 40e-6, 0.5, np.where(time < 60e-6, 1.3, np.where(time < 70e-6, 1.1, 1.3)))
+    assert body_bias.time_below({"time": time, "v(vout)": vout}, 1.2) == pytest.approx(48e-6)

@@ -26,3 +26,18 @@ The analog clock's tiny steps at every reference edge also resolved the logic's 
 | the same deck, bridge edges 5 ns | -64 mV | 2.139 V | 0.444 V | |
 
 Top at tt (0.5196 V) and at ss_cold (0.5010 V) kept their peaks. The overshoot is the integration's, not the circuit's: Gear integration removes it and leaves t_start (0.0637 ms), the output at 350 us (1.7252 V against 1.7253 V) and the input current (54.66 against 54.69 uA) where they were, but it needs 44 % more time points and 33 % more CPU time, which CI cannot afford. The benches keep the trapezoidal rule, so the body-bias rows at ff_hot now read 30 to 50 mV high, on the safe side of their 0.6 V limit. In the same start-up run at ff_hot the p-well peak rose from 0.371 to 0.420 V in the first 5 us, where the pump clock now starts half a reference period later against the input's 1 us ramp; the Gear run gives the same 0.421 V there, so that one is the circuit's. The clock edges keep their timing: their offset from the reference grid spreads over 7 ns (1.2 ns standard deviation) against 7 ns (2.0 ns) before.
+
+## The solver's tolerance with XSPICE devices
+
+ngspice lowers trtol, the factor on its truncation-error estimate, from 7 to 1 for the whole circuit when the circuit holds any XSPICE device ("Reducing trtol to 1 for xspice 'A' devices" in every whole-circuit log), and the logic's oscillator, bridges and co-simulation model are such devices. The analog benches, the model's fit runs among them, ran at 7 all along. The control variable xtrtol sets the value used instead. At tt, in `signoff sim` runs of one working tree:
+
+| run | output | ripple | efficiency | peak forward body bias | CPU time |
+|---|---|---|---|---|---|
+| top_fixed, trapezoidal, trtol 1 | 1.6083 V | 8.43 mV | 54.62 % | 0.454 V | 85 s |
+| top_fixed, Gear, trtol 1 | 1.6086 V | 8.28 mV | 54.70 % | 0.414 V | 128 s |
+| top_fixed, trapezoidal, xtrtol 7 | 1.6091 V | 11.00 mV | 54.67 % | 0.415 V | 53 s |
+| top_fixed, Gear, xtrtol 7 | 1.6093 V | 8.26 mV | 54.87 % | 0.413 V | 73 s |
+| startup, trapezoidal, trtol 1 (CI of e22c529) | t_start 0.4499 ms | | | 0.3975 V | 708 s |
+| startup, trapezoidal, xtrtol 7 | t_start 0.4474 ms | | | 0.3977 V | 345 s |
+
+With xtrtol at 7 the trapezoidal rule takes longer steps across the logic's edges and no longer overshoots on the clock nodes: the body-bias peak agrees with Gear integration within 2 mV, where trtol 1 read 40 mV high. Output and efficiency move by under 1 mV and 0.1 point. The ripple, a peak-to-peak figure, reads 2.7 mV higher, on the safe side of its 80 mV limit. The whole-circuit benches (top, top_fixed, startup) now set xtrtol to 7, which halves their CPU time.

@@ -1,0 +1,32 @@
+# No calibration within 3 ms from a cold start at ss_cold
+
+From all nodes at zero at ss_cold the model's calibration chose no code within its 10 ms run, so calibration_time and calibration_code were missed there and model_chosen had no figure (model bench of the clean-clone CI run of commit e22c529).
+
+## The output alone needs more than 3 ms
+
+We ran pump and driver from all nodes at zero with the 1 uA load, as the model bench's start deck does but to 8 ms, at codes 8, 11, 12 and 13 (scratch decks, ss_cold, extracted pump of that CI run):
+
+| code | output at 1 / 2 / 3 / 4 ms | crosses the 1.30 V trip at | settles at |
+|---|---|---|---|
+| 8 | 0.622 / 0.952 / 1.203 / 1.327 V | 3.64 ms | 1.360 V |
+| 11 | 0.569 / 0.877 / 1.122 / 1.271 V | 4.38 ms | 1.335 V |
+| 12 | 0.510 / 0.781 / 1.005 / 1.171 V | 7.28 ms | 1.300 V |
+| 13 | 0.406 / 0.606 / 0.780 / 0.927 V | not in 8 ms | 1.200 V at 8 ms, rising |
+
+Codes under 8 collapse at ss_cold (the base segment alone cannot carry the transfers), so code 8 gives the fastest rise there, and even code 8 reaches the trip only 3.64 ms after the input, before the logic can decide anything. The rise is limited by the load: at 0.9 V the pump at code 11 delivers about 1.06 uA against the 1 uA load, and the trip lies only 35 to 60 mV under the settled output, so the last part of the rise takes two to three of its slow time constants. Meeting calibration_time at ss_cold needs a pump whose settled output there is well above the trip, which the driver's current through the 2 kOhm source does not allow (doc/notes/driver-code15-phase-lock.md). The row stays open with the figure below.
+
+## Three versions of the logic
+
+Each was run in Icarus on the real-number model fitted at ss_cold in that CI run (start time constant 2.11 ms), with the input at reset and 0.1 to 2.5 ms after it:
+
+| logic | chosen code | input to cal_done | code_error |
+|---|---|---|---|
+| check of code 11, three rechecks, a code 15 decision, and back (commit e22c529) | none in 10 ms | | 8 |
+| the same without the code 15 decision, code 11 rechecked until it passes | 11 | 5.56 to 5.64 ms | 3 |
+| the same, and code 11 after each failed search trial until the output is over the trip again | 8 | 6.76 to 6.85 ms | 0 |
+
+- With the code 15 decision, the 80 us at code 15, where the driver's wide segment saturates and the pump collapses, pulled the output down on every round, so the output never reached the trip at code 11.
+- Without it, the search ran, but code 5 failed and left the output under the trip, and codes 8 and 10 then rose too slowly to pass their first intermediate window 80 us in. The transistors do the same from 1.30 V: in the top run of that CI run code 5 took the output from 1.37 to 1.27 V in 80 us, and codes 8 and 10 failed at 1.29 V, so top chose code 11 there too.
+- The third version is kept. After a failed trial the logic returns to code 11 and rechecks it every 256 cycles until it passes (at most 15 times, then the calibration starts again), so each trial starts over the trip. At tt and ff_hot no trial fails, and over the seven input delays the worst calibration time is 2.40 ms at both (2.84 and 2.42 ms with the code 15 decision, whose round delayed an input that came 0.4 ms after reset).
+
+calibration_code is met at ss_cold with the third version, and calibration_time stays missed at about 6.8 ms in the model, with the analysis above.
