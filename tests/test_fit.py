@@ -191,16 +191,19 @@ def test_logic_model_follows_the_equations_when_saturated(tmp_path):
 
 @pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus Verilog")
 def test_logic_model_restarts_slowly_after_a_collapse(tmp_path):
-    # From the trip level the search's first trial, code 5, collapses the base segment. With a slow
-    # restart, codes 8 and 10 are still low at their strobes and the search ends at code 11.
+    # From the trip level the search's first trial, code 5, collapses the base segment. The logic
+    # recovers at code 11 before each next trial, so a slow restart costs time, not the code.
     image = model.compile_logic(tmp_path)
     chosen = {}
+    done = {}
     for tau_start in (1e-3, 10e-6):
         truth = with_values(i_sat=5.5e-6, v_collapse=0.08, swing_min=0.7, tau_start=tau_start, t_delay=0.0)
         case = model.calibrate(tmp_path, image, truth, "restart", SOURCE, v_start=1.30)
         assert case.done and case.lowest == fit.CODE_WIDE
         chosen[tau_start] = case.code
-    assert chosen == {1e-3: 11, 10e-6: fit.CODE_WIDE}
+        done[tau_start] = case.t_done
+    assert chosen == {1e-3: fit.CODE_WIDE, 10e-6: fit.CODE_WIDE}
+    assert done[1e-3] > done[10e-6] + 0.1e-3
 
 
 # SETTLING
