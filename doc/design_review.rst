@@ -463,9 +463,11 @@ extracted pump, unless a row says otherwise.
      - high
      - The reference is a digital oscillator, and the logic's outputs carry a 100 ns delay so
        that the co-simulation never cuts an analog step back; top at tt takes 8 minutes
-       instead of 19. Top and startup stop once their outputs have settled. Output edges that
-       fall inside a step make the trapezoidal rule overshoot on the clock nodes, so the
-       body-bias rows at ff_hot read 30 to 50 mV high (doc/notes/cosim-digital-clock.md).
+       instead of 19. Top and startup stop once their outputs have settled. ngspice lowered
+       trtol to 1 for the whole circuit because of the logic's XSPICE devices; the whole-circuit
+       decks now keep it at 7 like the analog benches, which halves their time and removes the
+       trapezoidal overshoot on the clock nodes that had raised the body-bias peaks
+       (doc/notes/cosim-digital-clock.md).
      - README (Benches, CPU time of the clean-clone CI run); rows ``body_bias`` and
        ``body_bias_startup``.
    * - N8
@@ -475,10 +477,33 @@ extracted pump, unless a row says otherwise.
        output down again, and no code is chosen within 10 ms. The whole circuit was not run
        through a cold-start calibration.
      - high
-     - Open. The cause is the start-up row's (N4); a start from 1.30 V calibrates at ss_cold
-       in 0.75 ms.
+     - Partly closed. The logic has no step above code 11 and rechecks code 11 until it passes,
+       and after a failed search trial it recovers at code 11 before the next one (N9). The
+       model then chooses code 8, the lowest passing code, at about 6.8 ms. calibration_time
+       stays open: from zero at ss_cold the output itself crosses the trip at 3.64 ms at code 8,
+       the fastest code there, and at 4.38 ms at code 11 (doc/notes/cold-start-slow-corner.md).
      - rows ``calibration_time``, ``calibration_code``, ``model_chosen`` and ``model_start``
-       at ss_cold (signoff/pending).
+       at ss_cold.
+   * - N9
+     - At ss_cold a failed search trial left the output under the trip, and codes 8 and 10,
+       which pass with about 30 mV of margin, rose too slowly to pass their first intermediate
+       window, so the search chose code 11 where code 8 passes.
+     - medium
+     - After a failed trial the logic returns to code 11 and rechecks it every 256 cycles, up to
+       31 times, until the output is over the trip again, and only then sets the next code. The
+       whole circuit from 1.30 V at ss_cold chooses code 8 at 2.86 ms, at 52.2 % instead of
+       43.4 % (`signoff sim` top run at ss_cold on the tree of commit 7daf17d).
+     - bench ``logic`` (cases recovery_pass and recovery_restart); rows ``function`` and
+       ``calibration_code`` at ss_cold.
+   * - N10
+     - driver_overlap took the largest sample of min(phi1, phi2), and at ff_hot the phase
+       edges cross between time points, so the figure depended on the time step (52.3 % at
+       period/400 and 48.0 % at period/200 at code 15).
+     - medium
+     - The deck reads the level at the interpolated crossing of the phases, which moves by 0.7
+       point from period/200 to period/800. ff_hot codes 8, 14 and 15 read 44.9, 49.5 and
+       54.1 % against 39.9, 47.0 and 48.0 % sampled (doc/notes/driver-overlap-sampling.md).
+     - row ``driver_overlap``.
    * - Q4
      - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
        about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.

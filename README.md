@@ -86,34 +86,37 @@ The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the
 
 The search assumes that every code from the lowest passing one up to the check code passes at every corner. The check code is 11, the highest code that holds the 1.30 V trip at the slow corner (ss, 0 C, 0.35 V input). There the settled output with the extracted pump is 1.352 V at code 8, 1.343 V at code 10 and 1.327 V at code 11, and at code 14 it falls below 1.17 V (pump_driver and code_step runs), so code 14 would not hold at that corner.
 
-A pump starting slowly from zero can miss the first strobe at code 11 (near 479 us), so a failed long check is followed by up to three rechecks of code 11 after short waits. When all of them fail, a short decision at code 15 runs. Code 15 is kept only when it passes twice in a row, and a fail asserts no_pass and returns to the long check of code 11. A late harvester input is found this way. A lowest passing code between 12 and 14 fails every check of code 11, so calibration then ends at code 15, or with no_pass when code 15 fails.
+A pump starting slowly from zero can miss the first strobe at code 11 (near 479 us), so a failed long check is followed by rechecks of code 11 after short waits, for as long as code 11 fails. no_pass is asserted at the third failed recheck and stays asserted until cal_done. A late harvester input is found this way. A lowest passing code between 12 and 15 fails every check of code 11, so the calibration then never ends and no_pass stays asserted. There is no step at a code above 11: at ss_cold code 15 collapses the pump, and with such a step the model found no code within 10 ms from a cold start (design note "No calibration within 3 ms from a cold start at ss_cold").
 
 | decision | code | wait, reference cycles |
 |---|---|---|
 | check | 11 | 1500 |
-| recheck, up to three | 11 | 256 |
-| code 15 | 15 | 256 |
+| recheck, until one passes | 11 | 256 |
 | search | 5, then by the search | 1500, with a window every 256 |
+| recovery after a failed trial, up to 31 | 11 | 256 |
 
 Every wait ends with a sense window. sense_en_n falls at cycle 0, cmp_clk rises at cycle 30, cmp_out is sampled at cycle 31, and both return at cycle 32. The window opens only when the pump divider is at the count that puts cycle 30 in the last reference cycle of a pump half period, so the comparator always sees vout at the bottom of its ripple. This lengthens a wait by at most 15 - code cycles.
 
-A search trial also senses during its wait. Intermediate windows open 256, 512, 768, 1024 and 1280 cycles after the trial's code is set, aligned to the pump divider in the same way, and the count of the wait runs on through them, so the last window opens when it would without them. A low decision in an intermediate window ends the trial as failed and the search moves on at once. A high one leaves the trial waiting, and a trial passes only on its last window. A failing code at the slow corner pulls the output down by about 1 mV/us, so its trial is ended before the output falls much more than 80 mV under the trip. Without intermediate windows, the whole wait at code 5 took the output of the whole circuit at that corner from 1.36 to 0.88 V, and codes 8 and 10 then failed while it recovered (design note "A low trial code at ss_cold drags the output down, and top reads it still rising"). Note that a trial after a failed one starts under the trip and must rise over it by its first intermediate window, 80 us in. At ss_cold codes 8 and 10 do not, so the search there still ends at code 11, in 0.75 ms, with the output a little under the trip instead of at 0.88 V. Each window loads the output with the divider's 10 MOhm for 32 cycles, which is about 17 nA on average over a passing trial.
+A search trial also senses during its wait. Intermediate windows open 256, 512, 768, 1024 and 1280 cycles after the trial's code is set, aligned to the pump divider in the same way, and the count of the wait runs on through them, so the last window opens when it would without them. A low decision in an intermediate window ends the trial as failed and the search moves on at once. A high one leaves the trial waiting, and a trial passes only on its last window. A failing code at the slow corner pulls the output down by about 1 mV/us, so its trial is ended before the output falls much more than 80 mV under the trip. Without intermediate windows, the whole wait at code 5 took the output of the whole circuit at that corner from 1.36 to 0.88 V, and codes 8 and 10 then failed while it recovered (design note "A low trial code at ss_cold drags the output down, and top reads it still rising"). A failed trial leaves the output under the trip, and a passing code with little margin then rises too slowly for its first intermediate window, 80 us in; at ss_cold codes 8 and 10 failed this way from 1.29 V and the search ended at code 11. After a failed trial the logic therefore returns to code 11 and rechecks it after short waits until it passes, and only then sets the next trial's code, or the chosen code when the search has ended. After 31 failed recovery decisions it starts again with the long check. At ss_cold the whole circuit, started at 1.30 V, recovers in 6 and 13 short waits after codes 5 and 7 fail and chooses code 8, the lowest passing code, at 2.86 ms (top at ss_cold, `signoff sim` on the tree of commit 7daf17d). Each window loads the output with the divider's 10 MOhm for 32 cycles, which is about 17 nA on average over a passing trial.
 
-Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code, and for a lowest passing code of 11, where the search's three trials (codes 5, 8 and 10) each fail at their first intermediate window:
+Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code, and for a lowest passing code of 11, where the search's three trials (codes 5, 8 and 10) each fail at their first intermediate window and are each followed by one recovery window:
 
 | code 11 first passes | decided at | cal_done, worst | cal_done, lowest passing code 11 |
 |---|---|---|---|
-| before the check's strobe (479 us) | check | 2.40 ms | 0.75 ms |
-| 479 to 569 us | first recheck | 2.49 ms | 0.84 ms |
-| 569 to 660 us | second recheck | 2.58 ms | 0.93 ms |
-| 660 to 750 us | third recheck | 2.67 ms | 1.02 ms |
-| 750 us to 1.32 ms | check after code 15 | 3.24 ms | 1.59 ms |
+| before the check's strobe (479 us) | check | 2.401 ms | 1.025 ms |
+| 479 to 569 us | first recheck | 2.492 ms | 1.116 ms |
+| 569 to 660 us | second recheck | 2.582 ms | 1.206 ms |
+| 660 to 750 us | third recheck | 2.673 ms | 1.297 ms |
+| 750 to 841 us | fourth recheck | 2.764 ms | 1.388 ms |
+| 841 to 932 us | fifth recheck | 2.854 ms | 1.478 ms |
+| 932 to 1022 us | sixth recheck | 2.945 ms | 1.569 ms |
+| 1022 to 1113 us | seventh recheck | 3.035 ms | 1.660 ms |
 
-A trial that passes takes its whole wait and window, 1532 cycles, and one that fails at its first intermediate window ends after 288. The worst case is therefore a search whose four trials all pass (lowest passing code 0), and a pass at recheck j then ends after 1532 + 288 j + 4 x 1532 reference cycles, plus the strobe alignment and two cycles of reset synchronizer. For an input applied at reset that first passes code 11 within the recheck window, between 479 and 750 us, the worst case is a pass at the third recheck, 8524 cycles (2.664 ms) before alignment. We found 2.673 ms at worst by running the logic in Icarus with the first pass of code 11 swept over that window in 0.5 us steps, and from 0 to 1.4 ms in 5 us steps for the other rows, for every lowest passing code from 0 to 11. This is inside the 3 ms calibration limit. A single recheck would not be, because a first pass between 569 and 700 us would then go through code 15 and end at 3.06 ms. When only code 15 passes, calibration ends at 1.68 ms.
+Each later recheck adds 290 reference cycles (90.6 us). A trial that passes takes its whole wait and window, 1532 cycles, and one that fails at its first intermediate window ends after 288, followed by at least one recovery window of 290. The worst case is therefore a search whose four trials all pass (lowest passing code 0). The table was measured in Icarus with a scratch testbench around rtl/aegboost_ctrl.sv at commit 994dcb6, whose ideal comparator passes every code from the lowest passing one up once the given moment has come: the moment swept from 0 to 1.4 ms in 5 us steps and from 0.40 to 1.10 ms in 0.5 us steps, for every lowest passing code from 0 to 11, with the chosen code equal to the lowest passing one in all 18,492 cases. The worst calibration time stays within the 3 ms limit for a first pass of code 11 up to 1.022 ms after reset. With the input never passing, no_pass rises at 751 us and cal_done never rises.
 
 The driver's wide segment is clocked by clk_wide_up, clk_wide_up_n, clk_wide_down and clk_wide_down_n, which are registered on the same reference edge as clk_pump and clk_pump_n. At code 8 (CODE_WIDE) and above, clk_wide_up and clk_wide_down equal clk_pump and the two _n outputs equal clk_pump_n. Below code 8, and in reset, the up pair is held at 0 and the down pair at 1. The code is taken where the divider loads it at a half-period boundary, so the segment joins or leaves only where a half period starts and no pulse is cut short.
 
-The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode and the code-15 rule, and checks every decision against the model's output at the strobe, in intermediate windows too. Its directed cases include a search in which code 5 passes through its intermediate windows and codes 2 and 4 fail at their first, a trial ended by a low decision in its third intermediate window, and a reset in an intermediate window. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset, and again through a search that is reset in an intermediate window and then runs through once more. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
+The logic is verified in Icarus by the `logic` bench: `rtl/aegboost_ctrl_tb.sv` runs the search on the real-number model over five sets of model parameters (chosen to reach every outcome, from a low code to no pass) and four input levels, with late inputs, slow starts, recal, manual mode, and recoveries after failed trials that pass or run out and restart the calibration, and checks every decision against the model's output at the strobe, in intermediate windows too. Its directed cases include a search in which code 5 passes through its intermediate windows and codes 2 and 4 fail at their first, a trial ended by a low decision in its third intermediate window, and a reset in an intermediate window. `rtl/aegboost_ctrl_reset_tb.sv` checks every output bit for X or Z in and after reset, and again through a search that is reset in an intermediate window and then runs through once more. The directed cases of `tests/test_logic_cases.py` stay in pytest. The `flow` bench takes the logic through the kit's stock OpenROAD flow on sky130hd and times it at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners with a 5 % derate.
 
 ## Model
 
@@ -149,10 +152,10 @@ The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, c
 |---|---|---|---|
 | top_fixed | deck | whole circuit, manual code 8, 500 us | about 2.9 min |
 | top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, then window by window from 1 ms until cal_done has been high for five output time constants and three windows and the window mean has moved less than 0.5 mV over each of the last two (at 3.3 ms when the calibration has not ended, at 8 ms at the latest); output figures over whole pump periods of the last 150 us, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | 12.8 min at tt, 22.0 at ss_cold and 10.4 at ff_hot, each set by the eight fit runs beside the whole circuit (8 to 13 min on its own in `signoff sim` runs); 7.9 min at the 0.30 V stretch point, which ends at 1 ms on no_pass |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output is above 1.20 V and its window mean has moved less than 0.5 mV over two windows, 550 us at the latest | 12.6 min at tt, 11.1 at ss_cold, 9.5 at ff_hot (350 us) |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output's window mean has moved less than 0.5 mV over two windows, 550 us at the latest; a run whose output never gets above 1.20 V prints no t_start | 12.6 min at tt, 11.1 at ss_cold, 9.5 at ff_hot (350 us) |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | 13 to 19 s a sample |
 | sense_current | deck | divider and comparator through the 28 windows of the calibration with the most windows for its length (three rechecks, then four trials that pass) | about 19 s |
-| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap and supply current over the last four periods | 0.4 to 5.1 min a code, most at code 15 and at ss_cold code 14 |
+| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap (read at the interpolated crossing of the two phases, design note "The sampled overlap missed the crossing of the phase edges") and supply current over the last four periods, at a maximum step of period/200 | 0.4 to 5.1 min a code, most at code 15 and at ss_cold code 14 |
 | code_step | deck | settled output at codes 10 and 11, each until settled or 1 ms | 1.6 to 3.2 min |
 | phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, until settled or 1 ms | 0.9 to 1.4 min |
 | model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | 2.7 min at ff_hot to 5.8 min at tt for what follows the fit; at ss_cold its folder spans 17.9 min, most of it waiting for top's fit |

@@ -30,3 +30,7 @@ Each was run in Icarus on the real-number model fitted at ss_cold in that CI run
 - The third version is kept. After a failed trial the logic returns to code 11 and rechecks it every 256 cycles until it passes (at most 15 times, then the calibration starts again), so each trial starts over the trip. At tt and ff_hot no trial fails, and over the seven input delays the worst calibration time is 2.40 ms at both (2.84 and 2.42 ms with the code 15 decision, whose round delayed an input that came 0.4 ms after reset).
 
 calibration_code is met at ss_cold with the third version, and calibration_time stays missed at about 6.8 ms in the model, with the analysis above.
+
+## The model's start time at ss_cold
+
+The model bench's run from zero at code 11 now goes on to 5 mV over the trip, or 5 ms, so model_start has a figure at ss_cold: the transistors reach the trip at 4.38 ms and the model at 6.22 ms, 42 % late against the row's 30 % (`signoff sim` of the model bench at ss_cold on the working tree committed as da14392). The model rises exponentially to its settled output at code 11, 1.3207 V, only 21 mV over the trip, where the transistors settle at 1.335 V, 35 mV over it. The time to the trip goes as ln(V_s/(V_s - V_trip)), so the 14 mV error in the settled output, well within model_chosen's 50 mV, becomes 42 % in time. The rise is also not exponential: it is limited by the load and fits the exponential with 80 mV rms. With the transistors' settled output in the start fit the model would still be about 27 % late, and the Icarus model rises to its own settled output anyway. The row stays open at ss_cold.
