@@ -491,8 +491,10 @@ extracted pump, unless a row says otherwise.
      - medium
      - After a failed trial the logic returns to code 11 and rechecks it every 256 cycles, up to
        31 times, until the output is over the trip again, and only then sets the next code. The
-       whole circuit from 1.30 V at ss_cold chooses code 8 at 2.86 ms, at 52.2 % instead of
-       43.4 % (`signoff sim` top run at ss_cold on the tree of commit 7daf17d).
+       whole circuit from 1.30 V at ss_cold chose code 9 at 2.68 ms, at 50.0 % instead of
+       43.4 % (clean-clone CI run of commit 188a906; a `signoff sim` run with trtol at 1 chose
+       code 8). Code 8 failed its fourth intermediate window with the output near 1.32 V, about
+       20 mV over the trip deck's level; the model chose code 8. Not explained yet.
      - bench ``logic`` (cases recovery_pass and recovery_restart); rows ``function`` and
        ``calibration_code`` at ss_cold.
    * - N10
