@@ -50,6 +50,10 @@ START_CODE = 11               # the logic's check code
 # At ss_cold the output from zero crosses the trip at code 11 only after about 4.4 ms
 # (doc/notes/cold-start-slow-corner.md), and a run stops once it is 5 mV over the trip.
 START_STOP = 5e-3             # longest run from zero
+# The start fit reads the rise up to the trip, where the logic decides. At ss_cold the trip lies only
+# 21 mV under the model's settled output at code 11, and a fit that stopped at 95 % of it never saw
+# the slow last part of the rise (doc/notes/cold-start-slow-corner.md).
+START_MARGIN = 0.01           # V
 R_ON_RANGE = (10.0, 1e6)      # search range of the switch resistance, ohm
 T_EDGE_RANGE = (1e-9, 1e-6)   # search range of the edge time constant, s
 TIME_STEP = "20n"
@@ -390,14 +394,14 @@ def fit_start(time, vout, v_settled, v_trip):
     """Delay and time constant of the rise from zero, V = V_s (1 - exp(-(t - t_d)/tau)).
 
     Fitted on -ln(1 - V/V_s), which is a line in t, over the record from 5 % of V_s up to the trip
-    (or 95 % of V_s), with V_s the settled output of the fit. Returns (t_delay, tau, rms volts), or None
-    when the output never reached 5 % of V_s.
+    (or START_MARGIN under V_s, where the trip is closer to it than that), with V_s the settled output
+    of the fit. Returns (t_delay, tau, rms volts), or None when the output never reached 5 % of V_s.
     """
     if v_settled <= 0:
         raise FitError("the start fit needs a positive settled output")
     if vout.max() < 0.05 * v_settled:
         return None
-    top = min(v_trip, 0.95 * v_settled)
+    top = min(v_trip, v_settled - START_MARGIN)
     end = crossing(time, vout, top)
     span = time <= (end if end is not None else time[-1])
     chosen = span & (vout > 0.05 * v_settled) & (vout < top)

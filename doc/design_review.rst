@@ -506,6 +506,18 @@ extracted pump, unless a row says otherwise.
        point from period/200 to period/800. ff_hot codes 8, 14 and 15 read 44.9, 49.5 and
        54.1 % against 39.9, 47.0 and 48.0 % sampled (doc/notes/driver-overlap-sampling.md).
      - row ``driver_overlap``.
+   * - N11
+     - In the whole circuit at ss_cold the comparator decided low at codes 8 and 10 with the
+       divider's tap 5.7 and 6.4 mV over its reference at the strobe, and high at code 11 with
+       0.9 to 5.7 mV, so the search chose code 9 where the model, whose trip is the trip deck's
+       1.300 V, chose code 8. In a scratch rerun of the CI run's ss_cold top deck to 1.7 ms with
+       the tap, the reference and cmp_out saved, the output did not move within 200 ns of the
+       strobes, and at code 11 cmp_out rose about 100 ns after the strobe while at codes 8 and
+       10 it stayed low. The trip deck, without the pump, trips within 0.1 mV of 1.300 V there.
+     - medium
+     - Open. The cause has not been found; the comparator's internal nodes were not probed. The
+       chosen code is within one step of the model's, so the function row is met.
+     - row ``function`` at ss_cold (code_agreement 1).
    * - Q4
      - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
        about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.

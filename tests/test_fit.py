@@ -244,6 +244,17 @@ def test_start_fit_recovers_delay_and_time_constant():
     assert rms < 2e-3
 
 
+def test_start_fit_reads_up_to_a_trip_near_the_settled_output():
+    # The rise slows down at 95 % of the settled output, under the trip, and the fit must see it:
+    # fitted on the fast part alone, tau would come out at 300 us.
+    time = np.linspace(0, 6e-3, 12001)
+    corner = -300e-6 * np.log(0.05)
+    vout = np.where(time < corner, 1.32 * (1 - np.exp(-time / 300e-6)),
+                    1.32 - 0.05 * 1.32 * np.exp(-(time - corner) / 1.5e-3))
+    t_delay, tau, rms = fit.fit_start(time, vout, 1.32, 1.30)
+    assert tau > 400e-6
+
+
 def test_start_fit_without_a_start():
     time = np.linspace(0, 2e-3, 101)
     assert fit.fit_start(time, np.full_like(time, 1e-3), 1.48, 1.31) is None

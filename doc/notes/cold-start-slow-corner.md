@@ -33,4 +33,8 @@ calibration_code is met at ss_cold with the third version, and calibration_time 
 
 ## The model's start time at ss_cold
 
-The model bench's run from zero at code 11 now goes on to 5 mV over the trip, or 5 ms, so model_start has a figure at ss_cold: the transistors reach the trip at 4.38 ms and the model at 6.22 ms, 42 % late against the row's 30 % (`signoff sim` of the model bench at ss_cold on the working tree committed as da14392). The model rises exponentially to its settled output at code 11, 1.3207 V, only 21 mV over the trip, where the transistors settle at 1.335 V, 35 mV over it. The time to the trip goes as ln(V_s/(V_s - V_trip)), so the 14 mV error in the settled output, well within model_chosen's 50 mV, becomes 42 % in time. The rise is also not exponential: it is limited by the load and fits the exponential with 80 mV rms. With the transistors' settled output in the start fit the model would still be about 27 % late, and the Icarus model rises to its own settled output anyway. The row stays open at ss_cold.
+The model bench's run from zero at code 11 now goes on to 5 mV over the trip, or 5 ms, so model_start has a figure at ss_cold. In the clean-clone CI run of commit 188a906 the transistors reached the trip at 4.38 ms and the model at 6.22 ms, 42 % late against the row's 30 %.
+
+Cause: the start fit read the rise only up to 95 % of the model's settled output at code 11, which at ss_cold is 1.2547 V, 45 mV under the trip. There the settled output (1.3207 V in the model, about 1.335 V on transistors) lies only 21 mV over the trip, so the last part of the rise, which is the slowest and decides when the trip is crossed, never entered the fit. The rise is also not exponential: it is limited by the load, and the fit misses it by 80 mV rms.
+
+Fix: the fit reads the rise up to the trip, or up to 10 mV under the settled output where the trip is closer than that. On the record of that CI run the fit then gives a delay of 353 us and a time constant of 1.23 ms, and the model reaches the trip 25 % late (offline, the bench's own fit function on the CI run's record). At tt and ff_hot the trip lies well under 95 % of the settled output, so nothing changes there. Two other choices were computed on the same record and not kept: the transistors' own settled output in the fit leaves the model 27 % late with the fit stopped at 95 %, but the Icarus model rises to its own settled output; and fits from 30, 50 or 70 % of the settled output up to the trip give 21, 14 and 8 % by fitting less of the rise, which would tune the range to the compared figure.
