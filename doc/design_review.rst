@@ -400,9 +400,10 @@ extracted pump, unless a row says otherwise.
        costs ff_hot 0.8 points a step (doc/notes/driver-base-segment-scale.md). Fixed in the
        logic instead: a search trial senses every 256 reference cycles and ends at its first
        low decision, so a failing code pulls the output only a little under the trip, and top
-       runs on until its output has settled. At ss_cold the search still ends at code 11, at
-       0.75 ms instead of 1.92 ms, and the output settles at 1.331 V, 43.4 %
-       (doc/notes/search-trial-collapse.md).
+       runs on until its output has settled. At ss_cold the search still ended at code 11, at
+       0.75 ms instead of 1.92 ms, with the output at 1.331 V, 43.4 %
+       (doc/notes/search-trial-collapse.md), until the recovery at code 11 after a failed
+       trial (N9) let it reach code 9.
      - row ``top_settled`` (met at every corner); ``logic`` bench, ``sense_current``.
    * - N2
      - The model cannot be fitted at ss_cold, because the base segment's fit runs at 0.9 uA
@@ -414,7 +415,8 @@ extracted pump, unless a row says otherwise.
        collapses to a fitted level, an edge term in the driver's current, and fit points at
        code 8 with 0.9 uA and code 15 with 0.5 uA: the model now fits at ss_cold, and
        model_lowest and model_highest are met at every corner (doc/notes/model-segment-fit.md).
-       At ss_cold the model chooses no code from a cold start (N8).
+       From a cold start at ss_cold the model chose no code until the logic lost its code 15
+       decision (N8).
      - rows ``function``, ``model_lowest``, ``model_highest``, ``model_chosen`` and the
        calibration rows (signoff/pending).
    * - N3
@@ -479,11 +481,12 @@ extracted pump, unless a row says otherwise.
      - high
      - Partly closed. The logic has no step above code 11 and rechecks code 11 until it passes,
        and after a failed search trial it recovers at code 11 before the next one (N9). The
-       model then chooses code 8, the lowest passing code, at about 6.8 ms. calibration_time
+       model then chooses code 8, the lowest passing code, at 5.45 ms at worst, and its rise
+       from zero, fitted up to the trip, meets model_start (+25.2 %). calibration_time
        stays open: from zero at ss_cold the output itself crosses the trip at 3.64 ms at code 8,
        the fastest code there, and at 4.38 ms at code 11 (doc/notes/cold-start-slow-corner.md).
-     - rows ``calibration_time``, ``calibration_code``, ``model_chosen`` and ``model_start``
-       at ss_cold.
+     - rows ``calibration_time`` (signoff/pending), ``calibration_code``, ``model_chosen`` and
+       ``model_start`` at ss_cold (clean-clone CI run of commit 02bffe6).
    * - N9
      - At ss_cold a failed search trial left the output under the trip, and codes 8 and 10,
        which pass with about 30 mV of margin, rose too slowly to pass their first intermediate

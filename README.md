@@ -19,7 +19,7 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 188a906 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it, and `signoff run signoff/pump.toml` for the pump-alone row). The pump is simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
+The figures below come from one `.ci/run` on a clean clone of commit 02bffe6 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it, and `signoff run signoff/pump.toml` for the pump-alone row). The pump is simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
@@ -41,16 +41,16 @@ The figures below come from one `.ci/run` on a clean clone of commit 188a906 wit
 | driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.1 / 49.4 / 47.8 / 44.8 % | 44.5 / 46.5 / 35.1 / 0 % | 49.9 to 50.0 % at every code | 45 to 55 % |
 | driver overlap at the phases' crossing, codes 0 / 8 / 14 / 15 | 24.4 / 23.8 / 27.0 / 28.5 % | 4.8 / 6.9 / 7.6 / 10.2 % | 22.8 / 44.9 / 49.5 / 54.1 % | at most 50 % |
 | driver supply beyond the transfer current, code 0 | | | 2.94 uA | at most 1.5 uA |
-| model: worst calibration time, input at reset or up to 2.5 ms late | 2.40 ms | 5.67 ms | 2.40 ms | at most 3 ms |
+| model: worst calibration time, input at reset or up to 2.5 ms late | 2.40 ms | 5.45 ms | 2.40 ms | at most 3 ms |
 | model: chosen code minus lowest passing code | 0 | 0 | 0 | within 1 |
 | model minus transistors, settled, codes 0 / 15 / chosen | -47.4 / -35.3 / -47.4 mV | +4.5 / +7.0 / -25.2 mV | -32.1 / -8.9 / -32.1 mV | within 50 mV |
-| model minus transistors, time from zero to the trip at code 11 | +10.1 % | +42.0 % | +9.4 % | -10 to +30 % (project row) |
+| model minus transistors, time from zero to the trip at code 11 | +10.1 % | +25.2 % | +9.4 % | -10 to +30 % (project row) |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 |
 | logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.143 ns | | | 0, at least 0, at least 0 |
 | sense path's rail current over the densest calibration (28 windows) | 0.0017 uA | | | at most 0.2 uA |
 | pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | 1.620 V | 1.484 V, rising | 1.922 V | at least 1.20 V |
 
-At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one, so at ss_cold the search no longer ends at code 11: from 1.30 V the whole circuit chose code 9 at 50.0 % where it had chosen code 11 at 43.4 % (`doc/notes/search-trial-collapse.md`, `doc/notes/cold-start-slow-corner.md`). The model chose code 8 there; on transistors code 8 failed its fourth intermediate window with the output near 1.32 V, about 20 mV over the trip deck's level, which is within the function row but has not been explained. From a cold start at ss_cold the model now chooses code 8, the lowest passing code, but only after 5.67 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump, and the model's rise from zero misses model_start by 42 % because its settled output at code 11 lies only 21 mV over the trip. At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver now reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.1 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
+At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one, so at ss_cold the search no longer ends at code 11: from 1.30 V the whole circuit chose code 9 at 50.0 % where it had chosen code 11 at 43.4 % (`doc/notes/search-trial-collapse.md`, `doc/notes/cold-start-slow-corner.md`). The model chose code 8 there; on transistors code 8 failed its fourth intermediate window with the output near 1.32 V, about 20 mV over the trip deck's level, which is within the function row but has not been explained. From a cold start at ss_cold the model now chooses code 8, the lowest passing code, but only after 5.45 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump. The model's rise from zero now reads the transistors' record up to the trip and meets model_start there (+25.2 %). At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver now reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.1 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
 ## Using it
 
@@ -151,22 +151,22 @@ The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, c
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
-| top_fixed | deck | whole circuit, manual code 8, 500 us | about 1.5 min |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, then window by window from 1 ms until cal_done has been high for five output time constants and three windows and the window mean has moved less than 0.5 mV over each of the last two (at 3.3 ms when the calibration has not ended, at 8 ms at the latest); output figures over whole pump periods of the last 150 us, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | whole circuit 7.0 min at tt, 12.0 at ss_cold and 6.9 at ff_hot, beside the eight fit runs (12.4, 23.2 and 9.7 min); 3.7 min at the 0.30 V stretch point, which ends at 1 ms on no_pass |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output's window mean has moved less than 0.5 mV over two windows, 550 us at the latest; a run whose output never gets above 1.20 V prints no t_start | 7.5 min at tt, 4.3 at ss_cold (350 us), 5.3 at ff_hot (350 us) |
+| top_fixed | deck | whole circuit, manual code 8, 500 us | about 1.3 min |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, then window by window from 1 ms until cal_done has been high for five output time constants and three windows and the window mean has moved less than 0.5 mV over each of the last two (at 3.3 ms when the calibration has not ended, at 8 ms at the latest); output figures over whole pump periods of the last 150 us, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | whole circuit 5.7 min at tt, 9.9 at ss_cold and 5.5 at ff_hot, beside the eight fit runs (10.6, 20.5 and 8.5 min); 3.2 min at the 0.30 V stretch point, which ends at 1 ms on no_pass |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output's window mean has moved less than 0.5 mV over two windows, 550 us at the latest; a run whose output never gets above 1.20 V prints no t_start | 6.7 min at tt, 3.8 at ss_cold (350 us), 4.3 at ff_hot (350 us) |
 | trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | 13 to 19 s a sample |
 | sense_current | deck | divider and comparator through the 28 windows of the calibration with the most windows for its length (three rechecks, then four trials that pass) | about 19 s |
-| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap (read at the interpolated crossing of the two phases, design note "The sampled overlap missed the crossing of the phase edges") and supply current over the last four periods, at a maximum step of period/200 | 0.4 to 3.6 min a code, most at codes 14 and 15 |
-| code_step | deck | settled output at codes 10 and 11, each until settled or 1 ms | 1.0 to 2.3 min |
+| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap (read at the interpolated crossing of the two phases, design note "The sampled overlap missed the crossing of the phase edges") and supply current over the last four periods, at a maximum step of period/200 | 0.3 to 3.3 min a code, most at codes 14 and 15 |
+| code_step | deck | settled output at codes 10 and 11, each until settled or 1 ms | 1.0 to 2.0 min |
 | phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, until settled or 1 ms | 0.6 to 0.9 min |
-| model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | 2.5 min at ff_hot and 2.9 at tt for what follows the fit, 9.0 at ss_cold, where the run from zero goes on to 4.4 ms; at ss_cold its folder spans 25.8 min, most of it waiting for top's fit |
+| model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | 2.1 min at ff_hot and 2.7 at tt for what follows the fit, 8.9 at ss_cold, where the run from zero goes on to 4.4 ms; at ss_cold it first waits about 20 min for top's fit |
 | logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 22 s |
 | flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 2.6 min |
 | pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
 The whole-circuit benches (top_fixed, top, startup) share `benches/harness.inc` and the logic's co-simulation harness `benches/control_logic.sp`. The 3.2 MHz reference is a digital oscillator that only the logic sees, so the analog solver takes no time points at its edges, and the logic's outputs reach the analog side 100 ns after the reference edge that makes them, longer than the 50 ns maximum step, so the co-simulation never has to cut an analog step back (doc/notes/cosim-digital-clock.md).
 
-These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. That `.ci/run` took 37.2 minutes of wall time and 141.9 CPU minutes (8442 s user, 71 s system, GNU time around `.ci/run` on an otherwise idle machine), under the 150 CPU minutes that keep it under two hours on a 2-core machine of this speed. The run of commit e22c529 took 159.1. Keeping trtol at 7 in the whole-circuit benches roughly halved their time, and pump_driver at period/200, startup's stop once settled, and code_step and phase_sag at period/200 saved more, while the model's run from zero at ss_cold now goes on to the trip (about 4 minutes) and top at ss_cold runs longer after its longer search. The eight fit runs a corner (about 45 CPU minutes over the three corners, 23 of them at ss_cold) now take the largest share. A machine half as fast would need about 280 CPU minutes. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. That `.ci/run` took 34.2 minutes of wall time and 125.9 CPU minutes (7490 s user, 67 s system, GNU time around `.ci/run` on an otherwise idle machine), under the 150 CPU minutes that keep it under two hours on a 2-core machine of this speed. The run of commit 188a906, whose benches differ only in the model's start fit, took 141.9 CPU minutes, so runs of the same work differ by about 15 minutes here; the run of commit e22c529 took 159.1. Keeping trtol at 7 in the whole-circuit benches roughly halved their time, and pump_driver at period/200, startup's stop once settled, and code_step and phase_sag at period/200 saved more, while the model's run from zero at ss_cold now goes on to the trip (about 4 minutes) and top at ss_cold runs longer after its longer search. The eight fit runs a corner (about 40 minutes over the three corners, 20 of them at ss_cold) now take the largest share. A machine half as fast would need about 250 to 280 CPU minutes. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 

@@ -29,7 +29,7 @@ Each was run in Icarus on the real-number model fitted at ss_cold in that CI run
 - Without it, the search ran, but code 5 failed and left the output under the trip, and codes 8 and 10 then rose too slowly to pass their first intermediate window 80 us in. The transistors do the same from 1.30 V: in the top run of that CI run code 5 took the output from 1.37 to 1.27 V in 80 us, and codes 8 and 10 failed at 1.29 V, so top chose code 11 there too.
 - The third version is kept. After a failed trial the logic returns to code 11 and rechecks it every 256 cycles until it passes (at most 15 times, then the calibration starts again), so each trial starts over the trip. At tt and ff_hot no trial fails, and over the seven input delays the worst calibration time is 2.40 ms at both (2.84 and 2.42 ms with the code 15 decision, whose round delayed an input that came 0.4 ms after reset).
 
-calibration_code is met at ss_cold with the third version, and calibration_time stays missed at about 6.8 ms in the model, with the analysis above.
+calibration_code is met at ss_cold with the third version, and calibration_time stays missed, with the analysis above: 5.45 ms at worst in the clean-clone CI run of commit 02bffe6, whose model has the start fit of the next section.
 
 ## The model's start time at ss_cold
 
@@ -37,4 +37,4 @@ The model bench's run from zero at code 11 now goes on to 5 mV over the trip, or
 
 Cause: the start fit read the rise only up to 95 % of the model's settled output at code 11, which at ss_cold is 1.2547 V, 45 mV under the trip. There the settled output (1.3207 V in the model, about 1.335 V on transistors) lies only 21 mV over the trip, so the last part of the rise, which is the slowest and decides when the trip is crossed, never entered the fit. The rise is also not exponential: it is limited by the load, and the fit misses it by 80 mV rms.
 
-Fix: the fit reads the rise up to the trip, or up to 10 mV under the settled output where the trip is closer than that. On the record of that CI run the fit then gives a delay of 353 us and a time constant of 1.23 ms, and the model reaches the trip 25 % late (offline, the bench's own fit function on the CI run's record). At tt and ff_hot the trip lies well under 95 % of the settled output, so nothing changes there. Two other choices were computed on the same record and not kept: the transistors' own settled output in the fit leaves the model 27 % late with the fit stopped at 95 %, but the Icarus model rises to its own settled output; and fits from 30, 50 or 70 % of the settled output up to the trip give 21, 14 and 8 % by fitting less of the rise, which would tune the range to the compared figure.
+Fix: the fit reads the rise up to the trip, or up to 10 mV under the settled output where the trip is closer than that. On the record of that CI run the fit then gives a delay of 353 us and a time constant of 1.23 ms, and the model reaches the trip 25 % late (offline, the bench's own fit function on the CI run's record). The clean-clone CI run of commit 02bffe6 gave the same: +25.2 %, within the row. At tt and ff_hot the trip lies well under 95 % of the settled output, so nothing changes there. Two other choices were computed on the same record and not kept: the transistors' own settled output in the fit leaves the model 27 % late with the fit stopped at 95 %, but the Icarus model rises to its own settled output; and fits from 30, 50 or 70 % of the settled output up to the trip give 21, 14 and 8 % by fitting less of the rise, which would tune the range to the compared figure.

@@ -15,3 +15,5 @@ Cause: below code 8 only the driver's base segment runs, and at ss_cold it does 
 Fix: the logic opens an intermediate sense window every 256 reference cycles of a search trial's wait, and a low decision there ends the trial as failed, so a failing code pulls the output only a little under the trip. The next trial then starts under the trip and must be over it by its first intermediate window, 80 us in, so at ss_cold codes 8 and 10 fail their first windows as they failed their whole waits before, and the search still ends at code 11; but it ends sooner and from a shallow dip. The top bench also runs on past 3.3 ms until its window mean has settled (two windows under 0.5 mV, at most 8 ms).
 
 `signoff sim signoff/aegboost.toml top --corner ss_cold --at vin=0.35` on commit db15bca (this logic, the digital reference clock of doc/notes/cosim-digital-clock.md): code 11 after the check and three trials that each failed at their first intermediate window, cal_done at 0.753 ms instead of 1.92 ms, and at 3.3 ms 1.3319 V, 43.4 %, 2.4 mV of ripple, drifting 0.19 mV over the last window. The run needed no window past 3.3 ms, and top_settled is met at ss_cold.
+
+A later change closes the rest: after a failed trial the logic recovers at code 11 until the output is over the trip again, so codes 8 and 10 no longer start their trials under it (doc/notes/cold-start-slow-corner.md).
