@@ -86,9 +86,10 @@ save {' '.join(VECTORS)}
 * The run goes window by window from {FIRST_END * 1e3:g} ms. It ends at the first window end at which cal_done
 * has been high for {SETTLING_TAUS} output time constants and three windows, and the output's mean has moved
 * less than {SETTLED_STEP * 1e3:g} mV over each of the last two windows; at the first window end at which
-* no_pass is high and cal_done low, because from a start at 1.30 V code 11 has then failed its check and three
-* rechecks, so no code of the search holds the output and there is no code to measure; at {STOP * 1e3:g} ms when cal_done is still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is the whole periods of the chosen
-* code within {MEASURE_SECONDS * 1e6:g} us, or {MEASURE_SECONDS * 1e6:g} us while the calibration runs.
+* no_pass is high and cal_done low, because from a start at 1.30 V code 11 has then failed its check and
+* three rechecks, so no code of the search holds the output and there is no code to measure; at
+* {STOP * 1e3:g} ms when cal_done is still low there; and at {STOP_MAX * 1e3:g} ms at the latest. A window is
+* the whole periods of the chosen code within {MEASURE_SECONDS * 1e6:g} us, or {MEASURE_SECONDS * 1e6:g} us while the calibration runs.
 let half = {supply / 2}
 let t_end = {FIRST_END}
 let t_cap = {STOP_MAX}
