@@ -120,13 +120,17 @@ test: deps rtl
 	python3 -m pytest -q tests
 
 # Every configuration in signoff/ is run; the pump's own one first, because it is short.
+COLD_CONFIG := signoff/aegboost_cold.toml
+
 signoff: deps rtl extracted
 	signoff run signoff/pump.toml
 	signoff run $(CONFIG)
+	signoff run $(COLD_CONFIG)
 
 check: tables test extracted
 	status=0; signoff run signoff/pump.toml || status=$$?; \
 	signoff run $(CONFIG) || status=$$?; \
+	signoff run $(COLD_CONFIG) || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

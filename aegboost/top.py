@@ -5,6 +5,7 @@ SIGNOFF_DIR set. It prints its figures as `name = value` and exits non-zero when
 writes nothing usable, and when the calibration ended without a code that holds the output.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -206,6 +207,61 @@ def model_choice(folder, source):
     return model_bench.calibrate(folder, image, fitted, "from_trip_level", source, v_start=1.30)
 
 
+def held_verdict(run, v_trip):
+    """Whether a held run's output settles over the trip. A run still drifting after its last window
+    counts only when it drifts away from the trip, where its settled output lies on the same side."""
+    above = run.vout > v_trip
+    if not run.settled and (run.drift > 0) != above:
+        raise measure.MeasureError(f"the held run at code {run.code} still drifts by {run.drift * 1e3:+.2f} mV a "
+                                   f"window towards the trip ({run.vout:.4f} V against {v_trip:.4f} V)")
+    return above
+
+
+def lowest_holding(chosen, holds):
+    """Lowest code from 0 to 15 whose held output settles over the trip, or 16 for none.
+
+    holds(code) runs one held code. The codes next to the chosen one are run first, so a search that
+    ended at the lowest holding code needs two runs, and the rest is bisected on the search's own premise
+    that every code above a holding one holds too.
+    """
+    if holds(chosen):
+        if chosen == 0 or not holds(chosen - 1):
+            return chosen
+        low, high = 0, chosen - 1
+    else:
+        if chosen == 15:
+            return 16
+        if holds(chosen + 1):
+            return chosen + 1
+        low, high = chosen + 2, 16
+    while low < high:
+        middle = (low + high) // 2
+        if holds(middle):
+            high = middle
+        else:
+            low = middle + 1
+    return low
+
+
+def held_codes(folder, source, chosen, v_trip):
+    """Pump and driver held at codes from the chosen one outward, each from the trip level until settled;
+    prints each run and returns the lowest code that holds."""
+    folder.mkdir(exist_ok=True)
+
+    def holds(code):
+        run = fit.settled_run(folder, code, LOAD, fit.TRIP_NOMINAL, source, strict=False)
+        measure.show({f"held_vout_{code}": run.vout, f"held_drift_{code}_mv": run.drift * 1e3,
+                      f"held_windows_{code}": run.windows})
+        return held_verdict(run, v_trip)
+
+    return lowest_holding(chosen, holds)
+
+
+def held_trip(folder):
+    folder.mkdir(exist_ok=True)
+    return fit.trip_run(folder)
+
+
 def corner_input(corner):
     """The input level that the limits give a corner, None for a corner that they do not name."""
     for entry in tomllib.loads((ROOT / "signoff/aegboost.limits.toml").read_text()).get("corner", []):
@@ -215,6 +271,11 @@ def corner_input(corner):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="whole circuit with the start-up logic searching")
+    parser.add_argument("--held-codes", action="store_true",
+                        help="judge the chosen code against pump and driver held at single codes on transistors, "
+                             "in place of the model fitted at this corner")
+    arguments = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ.get("SIGNOFF_CORNER", "")
     supply = float(os.environ["SIGNOFF_VDD"])
@@ -224,14 +285,19 @@ def main():
     # The model's fit runs beside the whole circuit, as one more ngspice process at a time. The function
     # row reads code_agreement at each corner's own input only, so a run at another input (the 0.30 V
     # point) fits no model.
+    # With --held-codes the trip deck runs beside the whole circuit instead, and single codes follow it.
     nominal = corner_input(corner)
-    fit_here = nominal is None or abs(nominal - source) < 1e-9
+    fit_here = not arguments.held_codes and (nominal is None or abs(nominal - source) < 1e-9)
     with ThreadPoolExecutor(max_workers=1) as pool:
         model_run = pool.submit(model_choice, folder / "model", source) if fit_here else None
+        trip_run = pool.submit(held_trip, folder / "held") if arguments.held_codes else None
         with open(folder / "ngspice.log", "w") as log:
             done = subprocess.run(["ngspice", "-b", "top.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
         model_result = None
-        if model_run is None:
+        v_trip = trip_run.result() if trip_run is not None else None
+        if arguments.held_codes:
+            print("# no code_agreement: the chosen code is judged against held codes on transistors")
+        elif model_run is None:
             print(f"# no code_agreement: the model is fitted at this corner's own input, {nominal} V")
         else:
             try:
@@ -270,6 +336,14 @@ def main():
     if finished:
         calibration["t_cal_done_ms"] = t_done * 1e3
     calibration |= {"body_bias_peak": body_peak, "pwell_above_dnw": well_peak, "window_start_ms": start * 1e3}
+
+    # HELD CODES
+    # The lowest holding code is looked for even when the calibration failed, so the run shows how far off
+    # the search was.
+    if v_trip is not None:
+        lowest = held_codes(folder / "held", source, code, v_trip)
+        calibration |= {"v_trip": v_trip, "lowest_holding_code": lowest,
+                        "code_error": (code if finished else 16) - lowest}
 
     # A failed calibration prints why and no output figure, so a dead or unsettled output passes no row.
     faults = calibration_faults(finished, no_pass, t_done, start, code)

@@ -2,7 +2,9 @@ import numpy as np
 import pytest
 
 from aegboost.measure import MeasureError
-from aegboost.top import calibration_faults, corner_input, last_rise, output_tau, pump_hz
+from aegboost.fit import Settled
+from aegboost.top import (calibration_faults, corner_input, held_verdict, last_rise, lowest_holding, output_tau,
+                          pump_hz)
 
 
 # PUMP CLOCK AND SETTLING
@@ -62,3 +64,51 @@ def test_corner_input_from_the_limits():
     assert corner_input("tt") == 0.35
     assert corner_input("ff_hot") == 0.45
     assert corner_input("ss_hot") is None
+
+
+# HELD CODES
+
+def holding_from(lowest, runs):
+    """A held-code stand-in in which every code from lowest up holds; it records the codes it ran."""
+    def holds(code):
+        assert 0 <= code <= 15 and code not in runs
+        runs.append(code)
+        return code >= lowest
+    return holds
+
+
+@pytest.mark.parametrize("chosen, lowest, expected_runs", [
+    (0, 0, [0]),                 # chosen code holds and is the lowest code
+    (5, 5, [5, 4]),
+    (5, 4, [5, 4, 2, 3]),        # chosen one step too high, rest bisected below
+    (8, 0, [8, 7, 3, 1, 0]),
+    (2, 3, [2, 3]),              # chosen one step too low
+    (2, 8, [2, 3, 10, 7, 9, 8]), # the fault of a slowly falling code
+    (11, 16, [11, 12, 14, 15]),  # no code holds
+    (15, 16, [15]),
+    (15, 15, [15, 14]),
+])
+def test_lowest_holding(chosen, lowest, expected_runs):
+    runs = []
+    assert lowest_holding(chosen, holding_from(lowest, runs)) == lowest
+    assert runs == expected_runs
+
+
+def held(vout, drift, settled):
+    return Settled(code=3, load=1e-6, vout=vout, vin=0.34, i_in=6e-6, drift=drift, windows=40, settled=settled)
+
+
+def test_held_verdict_settled_either_side():
+    assert held_verdict(held(1.35, -0.2e-3, True), 1.30) is True
+    assert held_verdict(held(1.25, 0.2e-3, True), 1.30) is False
+
+
+def test_held_verdict_drifting_away_from_the_trip():
+    assert held_verdict(held(1.31, 2e-3, False), 1.30) is True
+    assert held_verdict(held(1.29, -2e-3, False), 1.30) is False
+
+
+@pytest.mark.parametrize("vout, drift", [(1.31, -2e-3), (1.29, 2e-3)])
+def test_held_verdict_drifting_towards_the_trip_fails(vout, drift):
+    with pytest.raises(MeasureError, match="towards the trip"):
+        held_verdict(held(vout, drift, False), 1.30)
