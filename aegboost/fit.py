@@ -64,7 +64,9 @@ TIME_STEP = "20n"
 # and is never compared.
 WINDOW_SECONDS = 100e-6       # rounded up to whole pump periods
 SETTLED_DRIFT = 0.5e-3        # V a window
-MAX_WINDOWS = 40
+# At ss_cold the collapsing base-segment run at code 2 and 0.9 uA falls for about 3 ms and then creeps
+# near 0.1 V; with the 1200 um base pull-down it settled at the 39th window.
+MAX_WINDOWS = 50
 
 
 class FitError(Exception):

@@ -63,9 +63,12 @@ cwp phi vss 0.15p
 * and fast corners choose codes 0 to 2, where the wide segment is held off and its gate charge and
 * leakage cost nothing.
 .subckt clock_driver clk clk_n wide_up wide_up_n wide_down wide_down_n phi1 phi2 vin vss
-* base: 500 um pull-up and header, 800 um pull-down; holds codes 0 to 7 at tt and ff_hot
-xb1 clk clk clk_n phi1 phi2 vin vss driver_segment first_up=8 first_down=10 pull_up=50 header=50 pull_down=80
-xb2 clk_n clk_n clk phi2 phi1 vin vss driver_segment first_up=8 first_down=10 pull_up=50 header=50 pull_down=80
+* base: 500 um pull-up and header, 1200 um pull-down; holds codes 0 to 7 at tt, also at 0 C, and at
+* ff_hot. With 800 um the phase sagged under the transfer current at tt and 0 C, and code 0 fell to
+* 1.19 V. At 1600 um the switched charge took 8 mV off ss_cold code 11 and 28 mV off code 14, and a
+* 200 um gate stage raised the phases' crossing at ff_hot code 8 to 51 % of vin.
+xb1 clk clk clk_n phi1 phi2 vin vss driver_segment first_up=8 first_down=10 pull_up=50 header=50 pull_down=120
+xb2 clk_n clk_n clk phi2 phi1 vin vss driver_segment first_up=8 first_down=10 pull_up=50 header=50 pull_down=120
 * wide: 2500 um pull-up and header, 5000 um pull-down. The ss_cold output at code 8 rose 54 mV
 * from 1500 / 3000 um, and the driver then matches ideal 100 Ohm switches from vin.
 xw1 wide_up wide_down wide_down_n phi1 phi2 vin vss driver_segment first_up=30 first_down=50 pull_up=250 header=250 pull_down=500
