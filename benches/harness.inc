@@ -48,6 +48,15 @@ xlogic clk_ref rst_n recal manual code_manual3 code_manual2 code_manual1 code_ma
 + cmp_out clk_pump clk_pump_n clk_wide_up clk_wide_up_n clk_wide_down clk_wide_down_n
 + sense_en_n cmp_clk code3 code2 code1 code0 cal_done no_pass vdd 0 control_logic
 
+* STEP CONTROL
+* While cmp_clk is high, a 100 MHz current into 1 pF on a node of its own makes the solver take steps
+* of a few nanoseconds, so that the comparator's regeneration is resolved. Without it the decisions of
+* the whole circuit went against inputs of up to 9 mV at the tap (doc/notes/cosim-comparator-steps.md).
+* It drives nothing of the circuit.
+bstep_control 0 step_control i=(v(cmp_clk) > {vdd/2} ? 1m*sin(6.2832e8*time) : 0)
+cstep_control step_control 0 1p
+rstep_control step_control 0 1meg
+
 * LOAD
 * 1 uA drawn by the microcontroller once its rail is up; below about 0.2 V the draw fades to zero
 * as a real load's does, instead of pulling the output below ground during start-up.

@@ -57,7 +57,7 @@ At ss_cold every row of top is met. A search trial senses the output every 256 r
 On a fresh machine of this kind (ngspice 45 with d_cosim, Icarus Verilog, the sky130A PDK under `PDK_ROOT`, Python 3 with its venv module):
 
 - `make top` runs the main job: the whole circuit at typical with a 0.35 V input, the logic searching for the code, in about 20 CPU minutes. It prints the bench's figures and the table of rows that signoff judged, and fails only when the run crashed or wrote no figures, so a missed row shows as missed in the table.
-- `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml` and on `signoff/aegboost.toml` (which includes the model bench, the logic bench and the logic's flow), and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
+- `make check` passes the tests: it builds the logic, the sizing tables, the pump's GDS (`make layout`) and its extraction for the whole-circuit benches (`make extracted`), runs pytest, runs `signoff run` on `signoff/pump.toml`, on `signoff/aegboost.toml` (which includes the model bench, the logic bench and the logic's flow) and on `signoff/aegboost_cold.toml`, and prints `signoff/pending`. CI runs `.ci/run`, which installs what is missing and calls `make check`.
 - `make crossings` runs the short benches at the six crossings of the specification's ranges and writes `doc/crossings.md` (about 16 CPU minutes, outside CI).
 - `make sweep` runs the pump's sizing sweep (PMOS switch width, flying capacitance and phase source resistance from bench phases, then each size with the clock driver, at ss_cold codes 8, 11 and 14 and ff_hot code 0, each run until settled) and writes `doc/sweep.md` (outside CI; `PART=phases` or `PART=driver` runs one part).
 - `make flow` takes the logic through the stock OpenROAD flow on sky130hd and prints its violations and slack (about 3 CPU minutes; CI runs it as the bench `flow`).
@@ -179,6 +179,6 @@ These are wall times of single runs inside that `.ci/run` on 8 cores, read from 
 | flow/ | OpenROAD-flow-scripts configuration of the logic and the `flow` bench's script |
 | layout/ | gdstk script of the pump core and its plot |
 | crossings/ | configuration of the six crossing corners, used by `make crossings` only |
-| signoff/ | sign-off configurations (whole circuit, drawn pump), the copied limits, the pending list |
+| signoff/ | sign-off configurations (whole circuit, whole circuit at typical and 0 C, drawn pump), the blocks that the whole-circuit configurations share, the copied limits, the pending list |
 | tests/ | pytest, directed logic cases and small report texts in tests/cases/, planted faults in tests/faults/ |
 | doc/ | datasheet and its plots and curves, design review, design notes, crossing table, the sizing and layout plots |
