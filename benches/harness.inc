@@ -49,11 +49,15 @@ xlogic clk_ref rst_n recal manual code_manual3 code_manual2 code_manual1 code_ma
 + sense_en_n cmp_clk code3 code2 code1 code0 cal_done no_pass vdd 0 control_logic
 
 * STEP CONTROL
-* While cmp_clk is high, a 100 MHz current into 1 pF on a node of its own makes the solver take steps
-* of a few nanoseconds, so that the comparator's regeneration is resolved. Without it the decisions of
-* the whole circuit went against inputs of up to 9 mV at the tap (doc/notes/cosim-comparator-steps.md).
-* It drives nothing of the circuit.
-bstep_control 0 step_control i=(v(cmp_clk) > {vdd/2} ? 1m*sin(6.2832e8*time) : 0)
+* From the strobe until the comparator's latch has split by half the rail, a 100 MHz current into
+* 1 pF on a node of its own makes the solver take steps of 0.5 to 2 ns, so that the latch's
+* regeneration is resolved. Without it the whole circuit's decisions went against inputs of up to
+* 9 mV at the tap (doc/notes/cosim-comparator-steps.md). The gate is smooth, and it closes once the
+* latch has decided (80 to 112 ns after the strobe at ss_cold), well before the logic's outputs move
+* at the end of the 312 ns strobe cycle. It drives nothing of the circuit.
+bstep_control 0 step_control i=1m*sin(6.2832e8*time)
++ *0.5*(1+tanh((v(cmp_clk)-{vdd/2})/(0.05*{vdd})))
++ *0.5*(1-tanh((abs(v(xdut.xcmp.out_a)-v(xdut.xcmp.out_b))-{vdd/2})/(0.05*{vdd})))
 cstep_control step_control 0 1p
 rstep_control step_control 0 1meg
 

@@ -521,23 +521,17 @@ extracted pump, unless a row says otherwise.
      - Explained and mended. The whole-circuit decisions were numerically wrong: at the default
        tolerances the solver stepped over the comparator's regeneration, and copies of the
        ss_cold top deck decided against inputs of up to 9 mV at the tap. benches/harness.inc now
-       forces steps of a few nanoseconds while cmp_clk is high, and in the same copies every
-       decision then follows its input to within 0.5 mV and the search chooses code 8, the
-       model's code (doc/notes/cosim-comparator-steps.md).
+       forces steps of 0.5 to 2 ns from the strobe until the latch has decided, and in the same
+       copies every decision then follows its input to within 0.5 mV and the search chooses
+       code 8, the model's code (doc/notes/cosim-comparator-steps.md).
      - row ``function`` at ss_cold.
    * - N12
-     - Typical transistors at 0 C, whole circuit from 1.30 V: the codes under 8 cannot hold the
-       trip, yet fall towards their settled output (1.25 to 1.26 V) with a time constant of
-       about a millisecond, so each passes its 469 us trial from the 1.58 V that code 11 leaves.
-       The search kept code 4 where the lowest holding code is 8. The base segment's DTMOS
-       pull-down, with only vin on its gate, let the phase sag under the transfer current.
+     - Typical transistors at 0 C: codes under 8 fell slowly towards 1.25 V, passed their
+       trials, and the search kept code 4.
      - high
-     - Base pull-down widened to 1200 um, its gate stage kept at 100 um. Every base code then
-       holds the trip at tt and 0 C (code 0 held at 1.343 V), and the search keeps code 0
-       (doc/notes/typical-cold-base-segment.md). 1600 um cost ss_cold its high codes and the
-       model its check code there (doc/notes/driver-base-pull-down-1600.md).
-     - ``signoff/aegboost_cold.toml``: ``top --held-codes`` at tt_cold, rows ``vout_mean`` and
-       ``calibration_code`` (chosen code against pump and driver held at single codes).
+     - Base pull-down now 1200 um: code 0 holds 1.343 V there and is kept
+       (doc/notes/typical-cold-base-segment.md).
+     - ``signoff/aegboost_cold.toml``, top at tt_cold.
    * - Q4
      - Each clock pin swinging the n-wells of a 2000 um pull-up and a 2000 um header carries
        about 3 pF, 2 to 5 uW from the 1.8 V rail against 1.3 to 1.6 uW delivered.

@@ -100,6 +100,8 @@ Every wait ends with a sense window. sense_en_n falls at cycle 0, cmp_clk rises 
 
 A search trial also senses during its wait. Intermediate windows open 256, 512, 768, 1024 and 1280 cycles after the trial's code is set, aligned to the pump divider in the same way, and the count of the wait runs on through them, so the last window opens when it would without them. A low decision in an intermediate window ends the trial as failed and the search moves on at once. A high one leaves the trial waiting, and a trial passes only on its last window. A failing code at the slow corner pulls the output down by about 1 mV/us, so its trial is ended before the output falls much more than 80 mV under the trip. Without intermediate windows, the whole wait at code 5 took the output of the whole circuit at that corner from 1.36 to 0.88 V, and codes 8 and 10 then failed while it recovered (design note "A low trial code at ss_cold drags the output down, and top reads it still rising"). A failed trial leaves the output under the trip, and a passing code with little margin then rises too slowly for its first intermediate window, 80 us in; at ss_cold codes 8 and 10 failed this way from 1.29 V and the search ended at code 11. After a failed trial the logic therefore returns to code 11 and rechecks it after short waits until it passes, and only then sets the next trial's code, or the chosen code when the search has ended. After 31 failed recovery decisions it starts again with the long check. At ss_cold the whole circuit, started at 1.30 V, recovers in 6 and 13 short waits after codes 5 and 7 fail and chooses code 8, the lowest passing code, at 2.86 ms (top at ss_cold, `signoff sim` on the tree of commit 7daf17d). Each window loads the output with the divider's 10 MOhm for 32 cycles, which is about 17 nA on average over a passing trial.
 
+A trial fails only a code whose output falls under the trip within its wait. A code that cannot hold the trip, but falls towards its settled level over milliseconds rather than collapsing, would pass its trial from the level that code 11 leaves behind. The driver's base segment is therefore sized so that its codes hold the trip with typical transistors at 0 C, where they fall slowly, as well as at 27 C: held alone at tt_cold, code 0 settles at 1.343 V (design note "At tt and 0 C the base segment's codes fall slowly under the trip and pass their trials"). `signoff/aegboost_cold.toml` runs the whole circuit at that corner and judges the code it keeps against the pump and driver held at single codes.
+
 Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code, and for a lowest passing code of 11, where the search's three trials (codes 5, 8 and 10) each fail at their first intermediate window and are each followed by one recovery window:
 
 | code 11 first passes | decided at | cal_done, worst | cal_done, lowest passing code 11 |
@@ -145,7 +147,7 @@ In time the output approaches its settled value with the pump's own time constan
 | start-up delay and time constant | a run from zero at code 11 |
 | comparator trip | the trip deck |
 
-The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, code 6 at 0.9 uA and code 15 at 0.5 uA. A run whose output settles below its input has collapsed. Code 15 stays out of the output fit, so that the compared output at code 15 is a prediction of the output equation. Each fit run starts at 1.30 V and goes on in 100 us windows until two window means in a row have each moved less than 0.5 mV from the one before, for at most 40 windows. A fit run still drifting after that fails the bench, and the figure `fit_drift_mv` gives the largest last step. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. Each compared run starts from the model's level or from 1.30 V where the model predicts less. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The fit's history is in `doc/notes/model-segment-fit.md`.
+The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, code 6 at 0.9 uA and code 15 at 0.5 uA. A run whose output settles below its input has collapsed. Code 15 stays out of the output fit, so that the compared output at code 15 is a prediction of the output equation. Each fit run starts at 1.30 V and goes on in 100 us windows until two window means in a row have each moved less than 0.5 mV from the one before, for at most 50 windows. A fit run still drifting after that fails the bench, and the figure `fit_drift_mv` gives the largest last step. The `model` bench then calibrates the model with the logic in Icarus, with the input at reset, arriving 0.1 to 2.5 ms later, and at 0.30 V, and compares it with transistors at codes 0 and 15 and the chosen code, at 1 uA. Each compared run starts from the model's level or from 1.30 V where the model predicts less. `top` fits its own model beside the whole-circuit run and prints `code_agreement`. The fit's history is in `doc/notes/model-segment-fit.md`.
 
 ## Benches
 
