@@ -568,6 +568,12 @@ extracted pump, unless a row says otherwise.
      - low
      - Open: not rerun on the resized pump and segmented driver.
      - not yet covered (signoff/pending).
+   * - S8
+     - The datasheet claimed a 0.30 V input and was silent on a code that fails once the die
+       cools or the input falls.
+     - low
+     - Now 0.35 to 0.45 V, no code at 0.30 V, recal after either falls.
+     - datasheet text.
 
 Mismatch: ``pump_driver`` was run at tt, code 8, with the kit's mismatch switched on
 (MC_MM_SWITCH=1) for seeds 1 to 10, the way signoff draws the trip row's samples, and once

@@ -19,38 +19,40 @@ aegboost is a harvester boost IP for SKY130. It lifts a 0.35 V photovoltaic or t
 
 ## Results
 
-The figures below come from one `.ci/run` on a clean clone of commit 02bffe6 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it, and `signoff run signoff/pump.toml` for the pump-alone row). The pump is simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
+The figures below come from one `.ci/run` on a clean clone of commit 540c7c0 with an empty HOME (run `signoff run signoff/aegboost.toml` inside it, `signoff run signoff/pump.toml` for the pump-alone row, and `signoff run signoff/aegboost_cold.toml` for typical transistors at 0 C). The pump is simulated from its extraction (Magic, capacitance only, fingers merged). The driver, divider, comparator and the logic's buffers are schematics, and the logic is co-simulated in ngspice through d_cosim and Icarus. Model figures come from the real-number model fitted to that corner's own transistor runs. Rows not met are listed in `signoff/pending`, and `doc/datasheet.md` has every row at every corner.
 
 | row | tt | ss_cold | ff_hot | specification |
 |---|---|---|---|---|
-| code chosen by the search, output started at 1.30 V | 0 | 9 | 0 | |
-| code the model chooses from 1.30 V (code_agreement) | 0 (0) | 8 (1) | 0 (0) | within 1 |
-| vout_mean at the chosen code | 1.474 V | 1.357 V | 1.750 V | at least 1.20 V |
-| efficiency at the chosen code | 66.3 % | 50.0 % | 35.1 % | at least 30 %, stretch 45 % at tt |
-| ripple at the chosen code | 16.5 mV | 2.7 mV | 27.1 mV | at most 80 mV |
-| drift of the output's window mean when top reads it | 0.19 mV | 0.48 mV | -0.07 mV | within 1 mV (project row) |
+| code chosen by the search, output started at 1.30 V | 0 | 8 | 0 | |
+| code the model chooses from 1.30 V (code_agreement) | 0 (0) | 8 (0) | 0 (0) | within 1 |
+| vout_mean at the chosen code | 1.488 V | 1.363 V | 1.751 V | at least 1.20 V |
+| efficiency at the chosen code | 66.7 % | 51.6 % | 34.7 % | at least 30 %, stretch 45 % at tt |
+| ripple at the chosen code | 16.2 mV | 3.2 mV | 27.8 mV | at most 80 mV |
+| drift of the output's window mean when top reads it | 0.11 mV | 0.30 mV | -0.07 mV | within 1 mV (project row) |
 | reset to cal_done | 2.40 ms | 2.68 ms | 2.40 ms | |
-| input current through the driver, and beyond (N+1) I_L | 6.71 uA, 1.71 uA | 8.23 uA, 3.23 uA | 12.87 uA, 7.87 uA | |
-| peak forward body bias at the chosen code | 0.520 V | 0.498 V | 0.456 V | under 0.6 V |
-| p-well above its deep n-well, chosen code | 0.154 V | 0.233 V | 0.176 V | under 0.6 V |
-| start-up from zero at code 15 | 0.447 ms | no start (1.3 mV, run ended at 0.35 ms) | 0.064 ms | at most 0.5 ms |
-| peak forward body bias, start-up | 0.398 V | 0.448 V | 0.419 V | under 0.6 V |
-| output at code 8, manual mode (top_fixed) | 1.609 V | | | at least 1.20 V |
-| settled output, code 11 minus code 10 (code_step) | -1.7 mV | -15.4 mV | +5.5 mV | rising |
-| pump and driver against ideal 500 Ohm switches, code 8 (phase_sag) | -16.6 mV | -8.9 mV | +36.4 mV | at most 50 mV lost |
-| driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.1 / 49.4 / 47.8 / 44.8 % | 44.5 / 46.5 / 35.1 / 0 % | 49.9 to 50.0 % at every code | 45 to 55 % |
-| driver overlap at the phases' crossing, codes 0 / 8 / 14 / 15 | 24.4 / 23.8 / 27.0 / 28.5 % | 4.8 / 6.9 / 7.6 / 10.2 % | 22.8 / 44.9 / 49.5 / 54.1 % | at most 50 % |
-| driver supply beyond the transfer current, code 0 | | | 2.94 uA | at most 1.5 uA |
-| model: worst calibration time, input at reset or up to 2.5 ms late | 2.40 ms | 5.45 ms | 2.40 ms | at most 3 ms |
+| input current through the driver, and beyond (N+1) I_L | 6.76 uA, 1.76 uA | 8.00 uA, 3.00 uA | 13.05 uA, 8.05 uA | |
+| peak forward body bias at the chosen code | 0.526 V | 0.498 V | 0.456 V | under 0.6 V |
+| p-well above its deep n-well, chosen code | 0.154 V | 0.233 V | 0.177 V | under 0.6 V |
+| start-up from zero at code 15 | 0.444 ms | no start (1.3 mV, run ended at 0.35 ms) | 0.065 ms | at most 0.5 ms |
+| peak forward body bias, start-up | 0.397 V | 0.453 V | 0.418 V | under 0.6 V |
+| output at code 8, manual mode (top_fixed) | 1.610 V | | | at least 1.20 V |
+| settled output, code 11 minus code 10 (code_step) | -2.1 mV | -15.9 mV | +5.5 mV | rising |
+| pump and driver against ideal 500 Ohm switches, code 8 (phase_sag) | -18.0 mV | -11.7 mV | +32.9 mV | at most 50 mV lost |
+| driver duty, shorter phase, codes 0 / 8 / 14 / 15 | 49.2 / 49.4 / 47.6 / 44.8 % | 45.1 / 46.6 / 34.5 / 0 % | 49.9 to 50.1 % at every code | 45 to 55 % |
+| driver overlap at the phases' crossing, codes 0 / 8 / 14 / 15 | 19.2 / 23.2 / 27.0 / 28.1 % | 3.1 / 6.9 / 7.6 / 10.8 % | 19.3 / 45.5 / 48.8 / 54.3 % | at most 50 % |
+| driver supply beyond the transfer current, code 0 | | | 3.03 uA | at most 1.5 uA |
+| model: worst calibration time, input at reset or up to 2.5 ms late | 2.40 ms | 5.44 ms | 2.40 ms | at most 3 ms |
 | model: chosen code minus lowest passing code | 0 | 0 | 0 | within 1 |
-| model minus transistors, settled, codes 0 / 15 / chosen | -47.4 / -35.3 / -47.4 mV | +4.5 / +7.0 / -25.2 mV | -32.1 / -8.9 / -32.1 mV | within 50 mV |
-| model minus transistors, time from zero to the trip at code 11 | +10.1 % | +25.2 % | +9.4 % | -10 to +30 % (project row) |
+| model minus transistors, settled, codes 0 / 15 / chosen | -31.8 / -38.9 / -31.8 mV | +7.0 / +6.8 / -25.6 mV | -30.7 / -8.8 / -30.7 mV | within 50 mV |
+| model minus transistors, time from zero to the trip at code 11 | +10.4 % | +26.0 % | +9.4 % | -10 to +30 % (project row) |
 | logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 |
 | logic flow: violations, setup and hold slack (slow and fast, 5 % derate) | 0, 155.3 ns, 0.143 ns | | | 0, at least 0, at least 0 |
 | sense path's rail current over the densest calibration (28 windows) | 0.0017 uA | | | at most 0.2 uA |
 | pump alone, code 8 (`signoff/pump.toml`, extracted, 300 us) | 1.620 V | 1.484 V, rising | 1.922 V | at least 1.20 V |
 
-At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one, so at ss_cold the search no longer ends at code 11: from 1.30 V the whole circuit chose code 9 at 50.0 % where it had chosen code 11 at 43.4 % (`doc/notes/search-trial-collapse.md`, `doc/notes/cold-start-slow-corner.md`). The model chose code 8 there; on transistors code 8 failed its fourth intermediate window with the output near 1.32 V, about 20 mV over the trip deck's level, which is within the function row but has not been explained. From a cold start at ss_cold the model now chooses code 8, the lowest passing code, but only after 5.45 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump. The model's rise from zero now reads the transistors' record up to the trip and meets model_start there (+25.2 %). At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver now reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.1 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
+With typical transistors at 0 C (`signoff/aegboost_cold.toml`, same run) the search keeps code 0, the lowest code whose output, pump and driver held there from 1.30 V, settles over the trip (1.343 V against the trip deck's 1.3001 V), with 1.344 V, 62.0 %, 13.8 mV of ripple and a 0.537 V peak body bias; every row of that configuration is met.
+
+At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one. From 1.30 V the whole circuit at ss_cold chooses code 8, the model's code and the lowest passing one, after codes 5 and 7 fail, with every one of its comparator decisions following the sign of its input; the whole-circuit benches force short time steps over each decision for that (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap"). From a cold start at ss_cold the model chooses code 8 too, but only after 5.44 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump. The model's rise from zero reads the transistors' record up to the trip and meets model_start there (+26.0 %). At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.3 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
 ## Using it
 
@@ -85,7 +87,7 @@ The pump is drawn (`layout/pump.py`, 543 x 1278 um, `doc/pump_layout.png`) with 
 
 The pump clock is the 3.2 MHz reference divided by 2(16 - code). After reset the logic checks code 11 after a long settling wait. When code 11 passes, a binary search over codes 0 to 11 follows, starting at code 5, with four decisions at most, and the chosen code is held with cal_done asserted until recal or reset. A manual mode holds code_manual and opens no window.
 
-The search assumes that every code from the lowest passing one up to the check code passes at every corner. The check code is 11, the highest code that holds the 1.30 V trip at the slow corner (ss, 0 C, 0.35 V input). There the settled output with the extracted pump is 1.352 V at code 8, 1.343 V at code 10 and 1.327 V at code 11, and at code 14 it falls below 1.17 V (pump_driver and code_step runs), so code 14 would not hold at that corner.
+The search assumes that every code from the lowest passing one up to the check code passes at every corner. The check code is 11, the highest code that holds the 1.30 V trip at the slow corner (ss, 0 C, 0.35 V input). There the settled output with the extracted pump is 1.356 V at code 8, 1.345 V at code 10 and 1.329 V at code 11, and at code 14 it falls to 1.159 V (pump_driver and code_step runs of the CI run named under Results), so code 14 would not hold at that corner.
 
 A pump starting slowly from zero can miss the first strobe at code 11 (near 479 us), so a failed long check is followed by rechecks of code 11 after short waits, for as long as code 11 fails. no_pass is asserted at the third failed recheck and stays asserted until cal_done. A late harvester input is found this way. A lowest passing code between 12 and 15 fails every check of code 11, so the calibration then never ends and no_pass stays asserted. There is no step at a code above 11: at ss_cold code 15 collapses the pump, and with such a step the model found no code within 10 ms from a cold start (design note "No calibration within 3 ms from a cold start at ss_cold").
 
@@ -100,7 +102,7 @@ Every wait ends with a sense window. sense_en_n falls at cycle 0, cmp_clk rises 
 
 A search trial also senses during its wait. Intermediate windows open 256, 512, 768, 1024 and 1280 cycles after the trial's code is set, aligned to the pump divider in the same way, and the count of the wait runs on through them, so the last window opens when it would without them. A low decision in an intermediate window ends the trial as failed and the search moves on at once. A high one leaves the trial waiting, and a trial passes only on its last window. A failing code at the slow corner pulls the output down by about 1 mV/us, so its trial is ended before the output falls much more than 80 mV under the trip. Without intermediate windows, the whole wait at code 5 took the output of the whole circuit at that corner from 1.36 to 0.88 V, and codes 8 and 10 then failed while it recovered (design note "A low trial code at ss_cold drags the output down, and top reads it still rising"). A failed trial leaves the output under the trip, and a passing code with little margin then rises too slowly for its first intermediate window, 80 us in; at ss_cold codes 8 and 10 failed this way from 1.29 V and the search ended at code 11. After a failed trial the logic therefore returns to code 11 and rechecks it after short waits until it passes, and only then sets the next trial's code, or the chosen code when the search has ended. After 31 failed recovery decisions it starts again with the long check. At ss_cold the whole circuit, started at 1.30 V, recovers in 6 and 13 short waits after codes 5 and 7 fail and chooses code 8, the lowest passing code, at 2.86 ms (top at ss_cold, `signoff sim` on the tree of commit 7daf17d). Each window loads the output with the divider's 10 MOhm for 32 cycles, which is about 17 nA on average over a passing trial.
 
-A trial fails only a code whose output falls under the trip within its wait. A code that cannot hold the trip, but falls towards its settled level over milliseconds rather than collapsing, would pass its trial from the level that code 11 leaves behind. The driver's base segment is therefore sized so that its codes hold the trip with typical transistors at 0 C, where they fall slowly, as well as at 27 C: held alone at tt_cold, code 0 settles at 1.343 V (design note "At tt and 0 C the base segment's codes fall slowly under the trip and pass their trials"). `signoff/aegboost_cold.toml` runs the whole circuit at that corner and judges the code it keeps against the pump and driver held at single codes.
+A trial fails only a code whose output falls under the trip within its wait. A code that cannot hold the trip, but falls towards its settled level over milliseconds rather than collapsing, would pass its trial from the level that code 11 leaves behind. The driver's base segment is therefore sized so that its codes hold the trip with typical transistors at 0 C, where they fall slowly, as well as at 27 C: held alone at tt_cold, code 0 settles at 1.343 V (top with held codes at tt_cold in the CI run named under Results; design note "At tt and 0 C the base segment's codes fall slowly under the trip and pass their trials"). `signoff/aegboost_cold.toml` runs the whole circuit at that corner and judges the code it keeps against the pump and driver held at single codes.
 
 Calibration time from reset, with the output first passing code 11 at a given moment, is given below at worst over the lowest passing code, and for a lowest passing code of 11, where the search's three trials (codes 5, 8 and 10) each fail at their first intermediate window and are each followed by one recovery window:
 
@@ -153,22 +155,22 @@ The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, c
 
 | bench | kind | what it runs | CPU time, one corner |
 |---|---|---|---|
-| top_fixed | deck | whole circuit, manual code 8, 500 us | about 1.3 min |
-| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, then window by window from 1 ms until cal_done has been high for five output time constants and three windows and the window mean has moved less than 0.5 mV over each of the last two (at 3.3 ms when the calibration has not ended, at 8 ms at the latest); output figures over whole pump periods of the last 150 us, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | whole circuit 5.7 min at tt, 9.9 at ss_cold and 5.5 at ff_hot, beside the eight fit runs (10.6, 20.5 and 8.5 min); 3.2 min at the 0.30 V stretch point, which ends at 1 ms on no_pass |
-| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output's window mean has moved less than 0.5 mV over two windows, 550 us at the latest; a run whose output never gets above 1.20 V prints no t_start | 6.7 min at tt, 3.8 at ss_cold (350 us), 4.3 at ff_hot (350 us) |
-| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | 13 to 19 s a sample |
-| sense_current | deck | divider and comparator through the 28 windows of the calibration with the most windows for its length (three rechecks, then four trials that pass) | about 19 s |
-| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap (read at the interpolated crossing of the two phases, design note "The sampled overlap missed the crossing of the phase edges") and supply current over the last four periods, at a maximum step of period/200 | 0.3 to 3.3 min a code, most at codes 14 and 15 |
-| code_step | deck | settled output at codes 10 and 11, each until settled or 1 ms | 1.0 to 2.0 min |
-| phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, until settled or 1 ms | 0.6 to 0.9 min |
-| model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | 2.1 min at ff_hot and 2.7 at tt for what follows the fit, 8.9 at ss_cold, where the run from zero goes on to 4.4 ms; at ss_cold it first waits about 20 min for top's fit |
-| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 22 s |
-| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 2.6 min |
+| top_fixed | deck | whole circuit, manual code 8, 500 us | about 1.8 min |
+| top | command (`aegboost/top.py`) | whole circuit from 1.30 V, logic searching, then window by window from 1 ms until cal_done has been high for five output time constants and three windows and the window mean has moved less than 0.5 mV over each of the last two (at 3.3 ms when the calibration has not ended, at 8 ms at the latest); output figures over whole pump periods of the last 150 us, and the drift of the window mean; the model fitted beside it, or read from the model bench's fit at the same corner | whole circuit 8.2 min at tt, 15.2 at ss_cold and 8.2 at ff_hot, beside the eight fit runs (13.4, 27.0 and 11.9 min); 4.6 min at the 0.30 V stretch point, which ends at 1 ms on no_pass; at tt_cold (`signoff/aegboost_cold.toml`, `--held-codes`) 4.9 min, beside the trip deck and one held-code run (0.5 min) |
+| startup | deck | whole circuit from all nodes at zero, manual code 15, in 50 us windows until the output's window mean has moved less than 0.5 mV over two windows, 550 us at the latest; a run whose output never gets above 1.20 V prints no t_start | 9.1 min at tt, 5.6 at ss_cold (350 us), 6.1 at ff_hot (350 us) |
+| trip | deck | divider and comparator, successive-approximation staircase of nine sense windows | 15 to 27 s a sample |
+| sense_current | deck | divider and comparator through the 28 windows of the calibration with the most windows for its length (three rechecks, then four trials that pass) | about 32 s |
+| pump_driver | deck | pump and driver at codes 0, 8, 14 and 15 from 1.30 V, in windows of 50 us or ten periods until the output's mean moves less than 0.5 mV over two windows (at most 1.2 ms below code 8, 1 ms above); phase duty, levels, overlap (read at the interpolated crossing of the two phases, design note "The sampled overlap missed the crossing of the phase edges") and supply current over the last four periods, at a maximum step of period/200 | 0.5 to 4.3 min a code, most at codes 14 and 15 |
+| code_step | deck | settled output at codes 10 and 11, each until settled or 1 ms | 1.2 to 2.6 min |
+| phase_sag | deck | pump and driver against the same pump from ideal 500 Ohm switches on its own copy of the input, code 8, until settled or 1 ms | 0.7 to 1.2 min |
+| model | command (`aegboost/model.py`) | eight fit runs until settled, the trip deck, a run from zero at code 11, Icarus calibrations, three comparison runs | 2.8 min at ff_hot and 2.9 at tt for what follows the fit, 9.2 at ss_cold, where the run from zero goes on to 4.3 ms; at ss_cold it first waits about 20 min for top's fit |
+| logic | command (`aegboost/logic.py`), no corners | self-checking bench and reset test in Icarus | about 47 s |
+| flow | command (`flow/run.py`), no corners | stock OpenROAD flow of the logic, then OpenSTA at the slow and fast corners | about 4.8 min |
 | pump_alone (`signoff/pump.toml`) | deck | extracted pump with bench phases at code 8, 300 us | about 30 s |
 
-The whole-circuit benches (top_fixed, top, startup) share `benches/harness.inc` and the logic's co-simulation harness `benches/control_logic.sp`. The 3.2 MHz reference is a digital oscillator that only the logic sees, so the analog solver takes no time points at its edges, and the logic's outputs reach the analog side 100 ns after the reference edge that makes them, longer than the 50 ns maximum step, so the co-simulation never has to cut an analog step back (doc/notes/cosim-digital-clock.md).
+The whole-circuit benches (top_fixed, top, startup) share `benches/harness.inc` and the logic's co-simulation harness `benches/control_logic.sp`. The 3.2 MHz reference is a digital oscillator that only the logic sees, so the analog solver takes no time points at its edges, and the logic's outputs reach the analog side 100 ns after the reference edge that makes them, longer than the 50 ns maximum step, so the co-simulation never has to cut an analog step back (doc/notes/cosim-digital-clock.md). From each strobe until the comparator's latch has decided, the harness also makes the solver take steps of 0.5 to 2 ns, so that every decision follows the sign of its input; at the default tolerances decisions went against inputs of up to 9 mV at the tap (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap").
 
-These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. That `.ci/run` took 34.2 minutes of wall time and 125.9 CPU minutes (7490 s user, 67 s system, GNU time around `.ci/run` on an otherwise idle machine), under the 150 CPU minutes that keep it under two hours on a 2-core machine of this speed. The run of commit 188a906, whose benches differ only in the model's start fit, took 141.9 CPU minutes, so runs of the same work differ by about 15 minutes here; the run of commit e22c529 took 159.1. Keeping trtol at 7 in the whole-circuit benches roughly halved their time, and pump_driver at period/200, startup's stop once settled, and code_step and phase_sag at period/200 saved more, while the model's run from zero at ss_cold now goes on to the trip (about 4 minutes) and top at ss_cold runs longer after its longer search. The eight fit runs a corner (about 40 minutes over the three corners, 20 of them at ss_cold) now take the largest share. A machine half as fast would need about 250 to 280 CPU minutes. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. With eight runs at once the same deck takes about 1.4 times as long as alone (top at tt: 494 s in that run, 355 s in a scratch run on an idle machine), so these times are upper figures. That `.ci/run` took 47.7 minutes of wall time and 171.3 CPU minutes (10174 s user, 106 s system, GNU time around `.ci/run`, with three single-thread scratch runs beside it for its first five minutes). The clean-clone run of commit 02bffe6 had taken 125.9 CPU minutes; since then top at ss_cold runs on to 4.9 ms after its recoveries, the configuration of typical transistors at 0 C adds about 6 minutes, and fit runs may go on for 50 windows. The eight fit runs a corner (about 52 minutes over the three corners, 27 of them at ss_cold) take the largest share. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 

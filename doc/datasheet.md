@@ -1,6 +1,6 @@
 # aegboost datasheet
 
-aegboost lifts a 0.30 to 0.45 V photovoltaic or thermoelectric input, behind its 2 kOhm source, to at least 1.2 V at 1 uA for an energy-harvesting microcontroller on SKY130. A four-stage bulk-driven cross-coupled charge pump of dynamic-threshold (DTMOS) switches does the lifting, clocked by a non-overlapping driver that runs from the input itself. Start-up logic on the 1.8 V rail searches a 4-bit divide code and keeps the lowest pump frequency whose output still exceeds a 1.30 V trip, sensed by a switched res_xhigh_po divider and a StrongARM comparator.
+aegboost lifts a 0.35 to 0.45 V photovoltaic or thermoelectric input, behind its 2 kOhm source, to at least 1.2 V at 1 uA for an energy-harvesting microcontroller on SKY130. A four-stage bulk-driven cross-coupled charge pump of dynamic-threshold (DTMOS) switches does the lifting, clocked by a non-overlapping driver that runs from the input itself. Start-up logic on the 1.8 V rail searches a 4-bit divide code and keeps the lowest pump frequency whose output still exceeds a 1.30 V trip, sensed by a switched res_xhigh_po divider and a StrongARM comparator.
 
 The pump core is drawn (543 x 1278 um, `doc/pump_layout.png`) and every whole-circuit figure below comes from its Magic extraction (capacitance only). The clock driver, divider, comparator and the logic's output buffers are schematics. The logic has been taken through the stock OpenROAD flow on sky130hd, but the analog benches co-simulate its RTL.
 
@@ -35,62 +35,66 @@ clk_pump, clk_pump_n, clk_wide_up, clk_wide_up_n, clk_wide_down, clk_wide_down_n
 | temperature | 0 to 70 C |
 | corners | tt 27 C 1.8 V; ss 0 C 1.62 V, high R and C (ss_cold); ff 70 C 1.98 V, low R and C (ff_hot) |
 
+At a 0.30 V input no code holds the trip: no_pass stays high and cal_done never rises (top at tt and 0.30 V, transistors with the extracted pump, in the clean-clone CI run of commit 540c7c0).
+
 ## Operation
 
-The pump clock is the 3.2 MHz reference divided by 2(16 - code), from 100 kHz at code 0 to 1.6 MHz at code 15. After reset the logic checks code 11 and, when it fails, rechecks it after short waits until it passes, with no_pass high from the third failed recheck. Once code 11 passes, a binary search over codes 0 to 11 ends within four decisions, at most about 2.4 ms after reset when code 11 passes at its first check. A trial senses the output every 256 reference cycles and ends as failed at its first low decision, so a code that cannot hold the output pulls it only a little under the trip, and code 11 then lifts the output back over the trip before the next trial. From code 8 up the logic also clocks the driver's wide segment, which the slow corner needs. Each decision samples the comparator in the last reference cycle of a pump half period, at the bottom of the output ripple. The chosen code is held with cal_done high until recal or reset. The logic's timing is given in the README.
+The pump clock is the 3.2 MHz reference divided by 2(16 - code), from 100 kHz at code 0 to 1.6 MHz at code 15. After reset the logic checks code 11 and, when it fails, rechecks it after short waits until it passes, with no_pass high from the third failed recheck. Once code 11 passes, a binary search over codes 0 to 11 ends within four decisions, at most about 2.4 ms after reset when code 11 passes at its first check. A trial senses the output every 256 reference cycles and ends as failed at its first low decision, so a code that cannot hold the output pulls it only a little under the trip, and code 11 then lifts the output back over the trip before the next trial. A code whose output cannot hold the trip but falls towards its settled level over milliseconds would pass its trial, so the driver's base segment is sized so that its codes hold the trip at typical and 0 C; at ss_cold they collapse within a trial's first window. From code 8 up the logic also clocks the driver's wide segment, which the slow corner needs. Each decision samples the comparator in the last reference cycle of a pump half period, at the bottom of the output ripple. The chosen code is held with cal_done high until recal or reset. The code is chosen for the temperature and input at calibration, and a code chosen warmer or at a higher input may not hold the output once either falls. With typical transistors code 0 still holds the trip at 0 C (1.343 V, in the run described under Characteristics). With slow transistors, pump and driver held at code 0 from 1.30 V at 1 uA settle at 1.507 V at 70 C and 0.35 V, and at 2.033 V at 0 C and 0.45 V, but collapse to 0.09 V at 0 C and 0.35 V (scratch runs with the extracted pump on commit 540c7c0; the last is also the model bench's compared run at code 0 in the CI run of that commit, 0.089 V). recal must therefore be asserted after the temperature or the input has fallen. The logic's timing is given in the README.
 
 ## Characteristics
 
 Each row of the specification, and the project's own rows, at every corner. "no figure" marks a corner where the bench wrote no value, and signoff/pending says why. The source column says whether a figure comes from transistors (with the extracted pump, or all schematic), from the model, from the RTL, or from the logic's layout.
 
 <!-- table of rows: generated by aegboost/datasheet.py, do not edit by hand -->
-Values from the clean-clone CI run of commit 02bffe6.
+Values from the clean-clone CI run of commit 540c7c0.
 
 | row | what | limit | tt | ss_cold | ff_hot | source |
 |---|---|---|---|---|---|---|
-| vout_mean | mean output at the chosen code, extracted core | at least 1.2 V | 1.474 | 1.357 | 1.75 | transistors, extracted pump |
-| efficiency | output over input power at the chosen code, clock driver counted, 1.8 V rail not, extracted core | at least 30 % | 66.34 | 49.99 | 35.06 | transistors, extracted pump |
-| ripple | peak-to-peak output ripple at the chosen code, extracted core | at most 80 mV | 16.53 | 2.729 | 27.11 | transistors, extracted pump |
-| function | code chosen on transistors, output started at 1.30 V, minus the code the model chose at this corner | -1 to 1 | 0 | 1 | 0 | transistors, extracted pump |
+| vout_mean | mean output at the chosen code, extracted core | at least 1.2 V | 1.488 | 1.363 | 1.751 | transistors, extracted pump |
+| efficiency | output over input power at the chosen code, clock driver counted, 1.8 V rail not, extracted core | at least 30 % | 66.7 | 51.57 | 34.73 | transistors, extracted pump |
+| ripple | peak-to-peak output ripple at the chosen code, extracted core | at most 80 mV | 16.16 | 3.19 | 27.75 | transistors, extracted pump |
+| function | code chosen on transistors, output started at 1.30 V, minus the code the model chose at this corner | -1 to 1 | 0 | 0 | 0 | transistors, extracted pump |
 | vout_low_input (stretch) | mean output at the chosen code from a 0.30 V input | at least 1.2 V | no figure | not run | not run | transistors, extracted pump |
-| efficiency_typical (stretch) | efficiency at the chosen code at typical | at least 45 % | 66.34 | not run | not run | transistors, extracted pump |
-| function_typical | mean output, whole circuit on transistors, code held by the manual input | at least 1.2 V | 1.609 | not run | not run | transistors, extracted pump |
+| efficiency_typical (stretch) | efficiency at the chosen code at typical | at least 45 % | 66.7 | not run | not run | transistors, extracted pump |
+| function_typical | mean output, whole circuit on transistors, code held by the manual input | at least 1.2 V | 1.61 | not run | not run | transistors, extracted pump |
 | startup | input applied, all nodes at zero, code 15, to output above 1.20 V | at most 0.5 ms | no figure | no figure | no figure | transistors, extracted pump |
 | trip_error | comparator trip referred to the output minus 1.30 V | -45 to 45 mV | -21.67<br>21.95 | not run | not run | transistors, schematic |
 | sense_current | current from the 1.8 V rail into divider and comparator, averaged over a calibration | at most 0.2 uA | 0.001746 | not run | not run | transistors, schematic |
-| calibration_time | input applied to calibration done, model with the start-up logic | at most 3 ms | 2.402 | 5.454 (missed) | 2.402 | model fitted to transistors |
+| calibration_time | input applied to calibration done, model with the start-up logic | at most 3 ms | 2.402 | 5.442 (missed) | 2.402 | model fitted to transistors |
 | calibration_code | chosen code minus the lowest code whose settled model output exceeds the comparator trip | -1 to 1 | 0 | 0 | 0 | model fitted to transistors |
-| model_lowest | model minus transistor settled output at code 0 | -50 to 50 mV | -47.36 | 4.528 | -32.1 | model fitted to transistors |
-| model_highest | model minus transistor settled output at code 15 | -50 to 50 mV | -35.31 | 7.006 | -8.891 | model fitted to transistors |
-| model_chosen | model minus transistor settled output at the chosen code | -50 to 50 mV | -47.36 | -25.16 | -32.1 | model fitted to transistors |
+| model_lowest | model minus transistor settled output at code 0 | -50 to 50 mV | -31.77 | 7.041 | -30.72 | model fitted to transistors |
+| model_highest | model minus transistor settled output at code 15 | -50 to 50 mV | -38.87 | 6.805 | -8.769 | model fitted to transistors |
+| model_chosen | model minus transistor settled output at the chosen code | -50 to 50 mV | -31.77 | -25.58 | -30.72 | model fitted to transistors |
 | logic_bench | failed checks of the self-checking bench around the model | at most 0 | 0 | not run | not run | RTL in Icarus |
 | logic_reset | outputs unknown after reset in Icarus | at most 0 | 0 | not run | not run | RTL in Icarus |
 | flow_violations | routing and DRC violations after the stock OpenROAD flow | at most 0 | 0 | not run | not run | OpenROAD layout of the logic |
 | flow_setup_slack | worst setup slack at the slow and the fast corner, 5% derate | at least 0 ns | 155.3 | not run | not run | OpenROAD layout of the logic |
 | flow_hold_slack | worst hold slack at the slow and the fast corner, 5% derate | at least 0 ns | 0.1427 | not run | not run | OpenROAD layout of the logic |
-| body_bias | peak forward body bias of any pump or driver DTMOS device at the chosen code | at most 0.6 V | 0.5201 | 0.4984 | 0.4562 | transistors, extracted pump |
-| body_bias_startup | peak forward body bias of any pump or driver DTMOS device from all nodes at zero | at most 0.6 V | 0.3977 | 0.4478 | 0.4194 | transistors, extracted pump |
+| body_bias | peak forward body bias of any pump or driver DTMOS device at the chosen code | at most 0.6 V | 0.5261 | 0.4983 | 0.4562 | transistors, extracted pump |
+| body_bias_startup | peak forward body bias of any pump or driver DTMOS device from all nodes at zero | at most 0.6 V | 0.3972 | 0.4528 | 0.418 | transistors, extracted pump |
 | calibration_done | cal_done high at the end of the top run | at least 1 | 1 | 1 | 1 | transistors, extracted pump |
 | calibration_pass | no_pass low at the end of the top run | at most 0 | 0 | 0 | 0 | transistors, extracted pump |
-| pwell_bias | highest p-well above its deep n-well, pump and driver, at the chosen code | -2 to 0.6 V | 0.1535 | 0.2326 | 0.1757 | transistors, extracted pump |
-| pwell_bias_startup | highest p-well above its deep n-well, pump and driver, from all nodes at zero | -2 to 0.6 V | 0.283 | 0.3289 | 0.4194 | transistors, extracted pump |
-| driver_duty_low | shorter high time of the two phases, over the pump period | at least 45 % | code=0 49.15<br>code=8 49.4<br>code=14 47.78<br>code=15 44.78 (missed) | code=0 44.48 (missed)<br>code=8 46.51<br>code=14 35.06 (missed)<br>code=15 0 (missed) | code=0 49.95<br>code=8 49.98<br>code=14 49.86<br>code=15 49.99 | transistors, extracted pump |
-| driver_duty_high | longer high time of the two phases, over the pump period | 0 to 55 % | code=0 49.15<br>code=8 49.43<br>code=14 47.78<br>code=15 44.84 | code=0 44.48<br>code=8 46.55<br>code=14 35.07<br>code=15 84.65 (missed) | code=0 49.95<br>code=8 49.98<br>code=14 49.86<br>code=15 50.01 | transistors, extracted pump |
-| driver_high_level | settled high level of the lower phase, below vin, as a share of vin | -5 to 5 % | code=0 0.1572<br>code=8 0.04499<br>code=14 0.2304<br>code=15 0.3697 | code=0 2.893<br>code=8 0.7095<br>code=14 1.981<br>code=15 98.53 (missed) | code=0 0.02646<br>code=8 0.01568<br>code=14 0.08443<br>code=15 0.1749 | transistors, extracted pump |
-| driver_low_level | settled low level of the higher phase | -20 to 20 mV | code=0 0.8069<br>code=8 0.2089<br>code=14 1.029<br>code=15 0.9689 | code=0 6.242<br>code=8 1.315<br>code=14 3.405<br>code=15 84.09 (missed) | code=0 0.03616<br>code=8 0.01912<br>code=14 0.2478<br>code=15 0.7388 | transistors, extracted pump |
-| driver_overlap | highest level that both phases hold at once, as a share of vin | -100 to 50 % | code=0 24.39<br>code=8 23.78<br>code=14 27.02<br>code=15 28.51 | code=0 4.807<br>code=8 6.855<br>code=14 7.632<br>code=15 10.18 | code=0 22.8<br>code=8 44.88<br>code=14 49.47<br>code=15 54.14 (missed) | transistors, extracted pump |
-| driver_excess | driver supply current beyond the pump's transfer current | 0 to 1.5 uA | not run | not run | code=0 2.942 (missed) | transistors, extracted pump |
-| driver_settled | change of the output's mean from the window before to the last window, from which the driver rows are read | -1 to 1 mV | code=0 0.212<br>code=8 0.242<br>code=14 0.108<br>code=15 0.166 | code=0 -71.48 (missed)<br>code=8 0.737<br>code=14 -4.111 (missed)<br>code=15 -0.1292 | code=0 0.061<br>code=8 0.052<br>code=14 0.007<br>code=15 -0.247 | transistors, extracted pump |
-| driver_phase_loss | output from ideal 500 Ohm switches on the same input minus the output from the driver, code 8, settled | at most 50 mV | -16.59 | -8.921 | 36.44 | transistors, extracted pump |
-| phase_sag_settled | change of the driver run's output mean over its last two 50 us windows | -1 to 1 mV | 0.123 | 0.743 | 0.052 | transistors, extracted pump |
-| phase_sag_reference_settled | change of the reference run's output mean over its last two 50 us windows | -1 to 1 mV | 0.173 | 0.111 | 0.087 | transistors, extracted pump |
-| code_step | settled output at the search's top code (11) minus that at code 10, which the search needs rising | at least 0 mV | -1.705 (missed) | -15.35 (missed) | 5.491 | transistors, extracted pump |
-| code_step_settled | larger change of the two runs' output means over their last two 50 us windows | -1 to 1 mV | 0.235 | 0.655 | 0.055 | transistors, extracted pump |
-| top_settled | top's output mean over the measurement window minus that over the equal window before it | -1 to 1 mV | 0.1858 | 0.4791 | -0.07117 | transistors, extracted pump |
-| model_start | model minus transistor time from all nodes at zero to the trip at the check code (11), over the transistor time | -10 to 30 % | 10.09 | 25.24 | 9.419 | model fitted to transistors |
+| pwell_bias | highest p-well above its deep n-well, pump and driver, at the chosen code | -2 to 0.6 V | 0.1538 | 0.2335 | 0.1769 | transistors, extracted pump |
+| pwell_bias_startup | highest p-well above its deep n-well, pump and driver, from all nodes at zero | -2 to 0.6 V | 0.2782 | 0.327 | 0.418 | transistors, extracted pump |
+| driver_duty_low | shorter high time of the two phases, over the pump period | at least 45 % | code=0 49.21<br>code=8 49.41<br>code=14 47.6<br>code=15 44.84 (missed) | code=0 45.11<br>code=8 46.6<br>code=14 34.5 (missed)<br>code=15 0 (missed) | code=0 49.94<br>code=8 49.97<br>code=14 49.88<br>code=15 50.13 | transistors, extracted pump |
+| driver_duty_high | longer high time of the two phases, over the pump period | 0 to 55 % | code=0 49.21<br>code=8 49.41<br>code=14 47.84<br>code=15 44.91 | code=0 45.11<br>code=8 46.6<br>code=14 34.5<br>code=15 86.61 (missed) | code=0 49.94<br>code=8 49.97<br>code=14 49.88<br>code=15 50.19 | transistors, extracted pump |
+| driver_high_level | settled high level of the lower phase, below vin, as a share of vin | -5 to 5 % | code=0 0.1388<br>code=8 0.0452<br>code=14 0.2345<br>code=15 0.3696 | code=0 2.827<br>code=8 0.7119<br>code=14 2.101<br>code=15 98.17 (missed) | code=0 0.02843<br>code=8 0.01396<br>code=14 0.08545<br>code=15 0.1808 | transistors, extracted pump |
+| driver_low_level | settled low level of the higher phase | -20 to 20 mV | code=0 0.4688<br>code=8 0.1971<br>code=14 0.9822<br>code=15 0.8832 | code=0 4.197<br>code=8 1.24<br>code=14 3.376<br>code=15 101.6 (missed) | code=0 0.02338<br>code=8 0.02068<br>code=14 0.2358<br>code=15 0.7267 | transistors, extracted pump |
+| driver_overlap | highest level that both phases hold at once, as a share of vin | -100 to 50 % | code=0 19.23<br>code=8 23.23<br>code=14 27<br>code=15 28.11 | code=0 3.12<br>code=8 6.902<br>code=14 7.575<br>code=15 10.77 | code=0 19.29<br>code=8 45.5<br>code=14 48.8<br>code=15 54.28 (missed) | transistors, extracted pump |
+| driver_excess | driver supply current beyond the pump's transfer current | 0 to 1.5 uA | not run | not run | code=0 3.026 (missed) | transistors, extracted pump |
+| driver_settled | change of the output's mean from the window before to the last window, from which the driver rows are read | -1 to 1 mV | code=0 0.166<br>code=8 0.238<br>code=14 0.111<br>code=15 0.178 | code=0 -62.63 (missed)<br>code=8 0.78<br>code=14 -4.252 (missed)<br>code=15 -0.1299 | code=0 0.064<br>code=8 0.057<br>code=14 0.019<br>code=15 -0.349 | transistors, extracted pump |
+| driver_phase_loss | output from ideal 500 Ohm switches on the same input minus the output from the driver, code 8, settled | at most 50 mV | -18.02 | -11.68 | 32.89 | transistors, extracted pump |
+| phase_sag_settled | change of the driver run's output mean over its last two 50 us windows | -1 to 1 mV | 0.123 | 0.773 | 0.057 | transistors, extracted pump |
+| phase_sag_reference_settled | change of the reference run's output mean over its last two 50 us windows | -1 to 1 mV | 0.173 | 0.111 | 0.086 | transistors, extracted pump |
+| code_step | settled output at the search's top code (11) minus that at code 10, which the search needs rising | at least 0 mV | -2.06 (missed) | -15.95 (missed) | 5.484 | transistors, extracted pump |
+| code_step_settled | larger change of the two runs' output means over their last two 50 us windows | -1 to 1 mV | 0.223 | 0.678 | 0.059 | transistors, extracted pump |
+| top_settled | top's output mean over the measurement window minus that over the equal window before it | -1 to 1 mV | 0.1129 | 0.3047 | -0.0654 | transistors, extracted pump |
+| model_start | model minus transistor time from all nodes at zero to the trip at the check code (11), over the transistor time | -10 to 30 % | 10.41 | 26.04 | 9.371 | model fitted to transistors |
 <!-- end of the table of rows -->
 
-signoff leaves a row's values out of its table when one corner gives none, so the startup row above shows no figure at tt and ff_hot. In the same CI run the output from zero at code 15 crossed 1.20 V at 0.447 ms at tt and 0.064 ms at ff_hot (post.log of each startup run); at ss_cold it settled at 1.3 mV and the run printed no start-up time.
+signoff leaves a row's values out of its table when one corner gives none, so the startup row above shows no figure at tt and ff_hot. In the same CI run the output from zero at code 15 crossed 1.20 V at 0.444 ms at tt and 0.065 ms at ff_hot (post.log of each startup run); at ss_cold it settled at 1.3 mV and the run printed no start-up time.
+
+Typical transistors at 0 C are judged by a configuration of their own (`signoff/aegboost_cold.toml`), whose rows this table leaves out. In the same CI run the whole circuit there kept code 0, the lowest code whose output, pump and driver held at it from 1.30 V, settles over the trip (1.343 V against 1.3001 V), with 1.344 V at 62.0 %, 13.8 mV of ripple and a 0.537 V peak body bias, and calibration ended at 2.40 ms; every row of that configuration was met.
 
 ## Curves
 
@@ -122,33 +126,33 @@ with N = 4, C = 100.8 pF and R_source = 2 kOhm. R_on, I_0, k_f, I_sat and the co
 
 The model bench fits alpha, I_x and the two R_on to the settled outputs of eight pump-and-driver runs (codes 2, 8 and 14 at 0.5 and 0.9 uA, code 6 at 0.9 uA and code 15 at 0.5 uA, code 15 and collapsed runs left out), I_0, k_f and t_edge to their input currents, I_sat and V_c to the collapsed runs, and the start-up delay and time constant to a run from zero at code 11. The comparison points (codes 0 and 15 and the chosen code, at 1 uA) are never fitted points.
 
-Fitted values and fit quality in the clean-clone CI run of commit 02bffe6 (the fit runs of bench top, read by bench model):
+Fitted values and fit quality in the clean-clone CI run of commit 540c7c0 (the fit runs of bench top, read by bench model):
 
 | parameter | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| alpha | 1.078 | 1.210 | 1.039 |
-| R_on, base and wide segment | 11.6 kOhm, 5.57 kOhm | 111 kOhm, 50.7 kOhm | 1.59 kOhm, 10 Ohm (lower bound of the search) |
-| I_x | 420 nA | 0 | 1269 nA |
-| I_0, base and wide segment | 0.93 uA, 0.86 uA | 1.26 uA, 0.65 uA | 5.38 uA, 10.20 uA |
-| k_f, base and wide segment | 12.6 pA/Hz, 16.7 pA/Hz | 0, 12.1 pA/Hz | 29.1 pA/Hz, 31.8 pA/Hz |
-| t_edge | 109 ns | 0 | 143 ns |
-| I_sat and V_c, base and wide segment | none collapsed | 3.40 uA and 0.084 V, 13.97 uA and 0.015 V | none collapsed |
-| swing_min | | 0.80 | |
+| alpha | 1.064 | 1.218 | 1.040 |
+| R_on, base and wide segment | 11.0 kOhm, 4.87 kOhm | 101 kOhm, 51.2 kOhm | 1.94 kOhm, 10 Ohm (lower bound of the search) |
+| I_x | 256 nA | 0 | 1248 nA |
+| I_0, base and wide segment | 0.44 uA, 0.90 uA | 1.39 uA, 0.37 uA | 5.44 uA, 10.24 uA |
+| k_f, base and wide segment | 15.7 pA/Hz, 17.2 pA/Hz | 0, 14.3 pA/Hz | 30.2 pA/Hz, 32.5 pA/Hz |
+| t_edge | 108 ns | 0 | 141 ns |
+| I_sat and V_c, base and wide segment | none collapsed | 3.78 uA and 0.096 V, 14.28 uA and 0.015 V | none collapsed |
+| swing_min | | 0.72 | |
 | comparator trip | 1.3001 V | 1.3001 V | 1.3000 V |
-| start-up delay, time constant | 0, 238 us | 353 us, 1234 us | 0, 76 us |
-| RMS error of the settled fit | 16.2 mV | 38.3 mV | 9.9 mV |
-| RMS error of the input-current fit | 219 nA | 563 nA | 238 nA |
-| RMS error of the rise from zero, up to the trip | 45.4 mV | 110.7 mV | 94.0 mV |
-| time to the trip from zero, model against transistors | +10.1 % | +25.2 % (5.49 against 4.38 ms) | +9.4 % |
+| start-up delay, time constant | 0, 238 us | 350 us, 1232 us | 0, 76 us |
+| RMS error of the settled fit | 10.7 mV | 41.2 mV | 10.2 mV |
+| RMS error of the input-current fit | 176 nA | 112 nA | 235 nA |
+| RMS error of the rise from zero, up to the trip | 46.9 mV | 110.9 mV | 94.1 mV |
+| time to the trip from zero, model against transistors | +10.4 % | +26.0 % (5.48 against 4.35 ms) | +9.4 % |
 
-At ss_cold three fit runs collapse (codes 2 and 6 at 0.9 uA, code 15 at 0.5 uA), and they give the two segments' I_sat and V_c; the model then follows the transistors at code 0 within 4.5 mV and at code 15 within 7.0 mV. From a cold start at ss_cold it chooses code 8, the lowest passing code, 5.45 ms after the input at worst, which misses calibration_time; the output itself takes 3.64 ms to reach the trip at the fastest code there (doc/notes/cold-start-slow-corner.md). Its rise from zero reaches the trip 25 % later than the transistors', because the rise is limited by the load and not exponential, and because the model's settled output at code 11 lies 21 mV over the trip against the transistors' 35 mV. alpha above 1 and R_on at its lower bound at ff_hot show that the equation's constant R_on does not follow the switches over the whole code range.
+At ss_cold three fit runs collapse, and they give the two segments' I_sat and V_c; the model then follows the transistors at code 0, where both collapse (0.096 against 0.089 V), within 7.0 mV and at code 15 within 6.8 mV. The collapsing fit run at code 2 and 0.9 uA settles only at its 39th window of 100 us. From a cold start at ss_cold the model chooses code 8, the lowest passing code, 5.44 ms after the input at worst, which misses calibration_time; the output itself takes 3.64 ms to reach the trip at the fastest code there (doc/notes/cold-start-slow-corner.md). Its rise from zero reaches the trip 26 % later than the transistors', because the rise is limited by the load and not exponential. alpha above 1 and R_on at its lower bound at ff_hot show that the equation's constant R_on does not follow the switches over the whole code range.
 
 ## Not run, and out of reach
 
-- ss_cold, from a cold start: the output reaches the trip only 3.64 ms after the input at code 8, the fastest code there, so calibration_time (5.45 ms in the model) is out of reach (doc/notes/cold-start-slow-corner.md). The whole circuit was not run through a cold-start calibration. From an output at 1.30 V the search at ss_cold ends at code 9 in 2.68 ms and holds 1.357 V; code 8 failed its fourth intermediate window with the output near 1.32 V, about 20 mV over the trip deck's level, which has not been explained.
+- ss_cold, from a cold start: the output reaches the trip only 3.64 ms after the input at code 8, the fastest code there, so calibration_time (5.44 ms in the model) is out of reach (doc/notes/cold-start-slow-corner.md). The whole circuit was not run through a cold-start calibration. From an output at 1.30 V the search at ss_cold ends at code 8, the lowest passing code, in 2.68 ms and holds 1.363 V.
 - At ss_cold code 15 the driver's phases lock, so start-up from zero at code 15 fails there, and the driver rows miss at that code. Even ideal 500 Ohm phases fed through the 2 kOhm source leave the pump at 1.04 V there (doc/notes/driver-code15-phase-lock.md).
-- The settled output at ss_cold peaks at code 8 and falls to code 11, so `code_step` misses there (by 15.4 mV) and at tt (by 2.0 mV), while every code from 8 to 11 holds the trip. Top codes 8 and 9 each miss at one corner too (doc/notes/code-step-top-code.md).
-- The driver's excess current at ff_hot code 0 is 2.94 uA against 1.5 uA, and its overlap at ff_hot code 15 is 54.1 % against 50 %, read at the interpolated crossing of the phases (doc/notes/driver-overlap-sampling.md).
+- The settled output at ss_cold peaks at code 8 and falls to code 11, so `code_step` misses there (by 15.9 mV) and at tt (by 2.1 mV), while every code from 8 to 11 holds the trip. Top codes 8 and 9 each miss at one corner too (doc/notes/code-step-top-code.md).
+- The driver's excess current at ff_hot code 0 is 3.03 uA against 1.5 uA, and its overlap at ff_hot code 15 is 54.3 % against 50 %, read at the interpolated crossing of the phases (doc/notes/driver-overlap-sampling.md).
 - The 1.8 V rail's power at the chosen code and the load margin at each corner have not been measured on this circuit.
 - Noise was not characterised: no .noise run was made. ngspice has no periodic noise analysis, and its devices are silent in a transient.
 - Mismatch was run for the trip (30 samples) and, once, for pump and driver at tt and code 8 on an earlier driver (10 samples, in doc/design_review.rst).

@@ -75,3 +75,5 @@ Whole circuit and model, `signoff sim` on the same tree:
 | top and model at ff_hot | 35.1 % (CI of 02bffe6) | 34.7 % |
 
 The price is 0.4 points of efficiency at ff_hot and 0.1 uA more driver current there, where driver_excess already misses. At ss_cold the base codes still collapse within a trial's first window, but the collapsing fit run (code 2 at 0.9 uA) settled only at its 39th window of 40, so the fit runs may now go on for 50 windows.
+
+With the 1200 um pull-down the top run at ss_cold first chose code 11 where the model chose 8, so the function row gave 3. The cause lay in the benches, not in the driver: the whole circuit's comparator decided against inputs of up to 9 mV at the tap, and the benches now force short time steps over each decision (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap"). In the clean-clone CI run of commit 540c7c0 the search kept code 8 at ss_cold (model 8), code 0 at tt and ff_hot, and code 0 at tt_cold, where code 0 held alone settles at 1.343 V; every row met in the CI run of commit 02bffe6 is met again, and driver_duty_low at ss_cold code 0 is now met as well (45.11 %).
