@@ -170,7 +170,7 @@ The fit takes eight pump-and-driver runs: codes 2, 8 and 14 at 0.5 and 0.9 uA, c
 
 The whole-circuit benches (top_fixed, top, startup) share `benches/harness.inc` and the logic's co-simulation harness `benches/control_logic.sp`. The 3.2 MHz reference is a digital oscillator that only the logic sees, so the analog solver takes no time points at its edges, and the logic's outputs reach the analog side 100 ns after the reference edge that makes them, longer than the 50 ns maximum step, so the co-simulation never has to cut an analog step back (doc/notes/cosim-digital-clock.md). From each strobe until the comparator's latch has decided, the harness also makes the solver take steps of 0.5 to 2 ns, so that every decision follows the sign of its input; at the default tolerances decisions went against inputs of up to 9 mV at the tap (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap").
 
-These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. With eight runs at once the same deck takes about 1.4 times as long as alone (top at tt: 494 s in that run, 355 s in a scratch run on an idle machine), so these times are upper figures. That `.ci/run` took 47.7 minutes of wall time and 171.3 CPU minutes (10174 s user, 106 s system, GNU time around `.ci/run`, with three single-thread scratch runs beside it for its first five minutes). The clean-clone run of commit 02bffe6 had taken 125.9 CPU minutes; since then top at ss_cold runs on to 4.9 ms after its recoveries, the configuration of typical transistors at 0 C adds about 6 minutes, and fit runs may go on for 50 windows. The eight fit runs a corner (about 52 minutes over the three corners, 27 of them at ss_cold) take the largest share. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
+These are wall times of single runs inside that `.ci/run` on 8 cores, read from the times of the files in each run's folder, recorded as a benchmark, not tested; each run is one ngspice thread, and top runs its model fit as a second process or reads the model bench's fit. With eight runs at once the same deck takes about 1.4 times as long as alone (top at tt: 494 s in that run, 355 s in a scratch run on an idle machine), so these times are upper figures. That `.ci/run` took 47.7 minutes of wall time and 171.3 CPU minutes (10174 s user, 106 s system, GNU time around `.ci/run`, with three single-thread scratch runs beside it for its first five minutes). The clean-clone run of the next commit, eb9395c, whose benches are the same, was held to two cores (`taskset -c 0,1` around `.ci/run`) and took 72.4 minutes of wall time and 136.5 CPU minutes (8112 s user, 77 s system), with the same figures; two runs at once slow each other far less than eight. That is under the two hours and the 150 CPU minutes allowed on a 2-core machine. Since the run of commit 02bffe6 (125.9 CPU minutes on 8 cores) top at ss_cold runs on to 4.9 ms after its recoveries, the configuration of typical transistors at 0 C adds about 6 minutes, and fit runs may go on for 50 windows. The eight fit runs a corner (about 52 minutes over the three corners, 27 of them at ss_cold) take the largest share. Sizing tables (`make tables`) take about 2 CPU minutes; `doc/gm_id_dtmos.png` is written by that script.
 
 ## Layout of the repository
 
