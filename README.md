@@ -52,7 +52,7 @@ The figures below come from one `.ci/run` on a clean clone of commit 540c7c0 wit
 
 With typical transistors at 0 C (`signoff/aegboost_cold.toml`, same run) the search keeps code 0, the lowest code whose output, pump and driver held there from 1.30 V, settles over the trip (1.343 V against the trip deck's 1.3001 V), with 1.344 V, 62.0 %, 13.8 mV of ripple and a 0.537 V peak body bias; every row of that configuration is met.
 
-At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one. From 1.30 V the whole circuit at ss_cold chooses code 8, the model's code and the lowest passing one, after codes 5 and 7 fail, with every one of its comparator decisions following the sign of its input; the whole-circuit benches force short time steps over each decision for that (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap"). From a cold start at ss_cold the model chooses code 8 too, but only after 5.44 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump. The model's rise from zero reads the transistors' record up to the trip and meets model_start there (+26.0 %). At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.3 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
+At ss_cold every row of top is met. A search trial senses the output every 256 reference cycles and ends at its first low decision, and after a failed trial code 11 lifts the output back over the trip before the next one. From 1.30 V the whole circuit at ss_cold chooses code 8, the model's code and the lowest passing one, after codes 5 and 7 fail, the whole-circuit benches force short time steps over each decision, and in a scratch rerun of that deck with the comparator's inputs saved every one of its 26 decisions followed the sign of its input (design note "The whole circuit's comparator decided against inputs of up to 9 mV at the tap"). From a cold start at ss_cold the model chooses code 8 too, but only after 5.44 ms: the output itself reaches the trip 3.64 ms after the input at code 8, the fastest code there, so calibration_time is out of reach with this pump. The model's rise from zero reads the transistors' record up to the trip and meets model_start there (+26.0 %). At ss_cold code 15 the driver's phases lock (`doc/notes/driver-code15-phase-lock.md`), so start-up from zero at code 15 fails there and the driver rows miss at that code; three driver attempts made the phases swing but lost 25 to 36 mV at code 8, and ideal phases through the 2 kOhm source leave the pump at 1.04 V there. No top code of the search has the output rising into it at every corner (`doc/notes/code-step-top-code.md`). pump_driver reads the overlap at the interpolated crossing of the phases, and at ff_hot code 15 the phases cross at 54.3 % of vin (`doc/notes/driver-overlap-sampling.md`). The whole-circuit benches keep ngspice's truncation tolerance at its default beside the logic's XSPICE devices, which halved their time and removed the numerical overshoot that had raised the body-bias peaks at ff_hot (`doc/notes/cosim-digital-clock.md`). The planted circuit fault `driver_header_narrow` moves driver_phase_loss from -7.9 to 149.8 mV at ss_cold (a run on a patched copy of an earlier tree). At the 0.30 V stretch point at tt no code passes the trip (no_pass), so top prints no output figures there. The crossings of the specification's ranges in `doc/crossings.md` were run on commit 1afd8b5, before the pump was resized and the driver segmented, and have not been rerun.
 
 ## Using it
 

@@ -28,7 +28,7 @@ Tightening the Newton tolerance alone does not help: reltol 1e-4 with trtol rais
 
 The first step forcer drove a 100 MHz current into 1 pF while cmp_clk was high, switched on and off by a comparison in a B-source. In the clean-clone CI run of commit 45d4c54 it chose code 8 at ss_cold, but two other runs failed:
 
-- top at ff_hot ended without cal_done: code2 and cal_done never rose, while the other logic outputs moved. A rerun of the same deck finished normally, so the fault does not repeat; the forcer's current jumped on and off at cmp_clk's edges, the second of which falls together with the code outputs at the end of the strobe cycle.
+- top at ff_hot ended without cal_done: code2 and cal_done never rose, while the other logic outputs moved. A rerun of the same deck finished normally, so the fault does not repeat, and its cause was not found. One suspect is that the forcer's current jumped on and off at cmp_clk's edges, the second of which falls together with the code outputs at the end of the strobe cycle; the kept forcer closes long before that edge.
 - startup at ff_hot jumped at 322 us to 3.1 V on vin and 9.6 V on a wide segment's body, although cmp_clk stays low in manual mode and the forcer carried no current. A rerun of that deck repeats the jump at the same point, and the same deck without the forcer, or with the kept one below, does not jump.
 
 ## Fix
